@@ -1,0 +1,49 @@
+# naktu-ook: build, benches and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+BUILD := build
+
+.PHONY: all build link test pytest signoff pending envelope clean
+
+all: build
+
+include rtl/rtl.mk
+include sizing/sizing.mk
+
+build: cosim logic-netlist envelope
+
+# carrier envelope include, regenerated and compared with the committed one
+envelope:
+	$(PYTHON) benches/prbs.py --pwl | cmp -s - benches/prbs7_env.inc || \
+	  { echo "benches/prbs7_env.inc differs from its generator"; exit 1; }
+
+link: build
+	$(SIGNOFF) sim signoff/naktu.toml link --corner tt --at gbps=2.5
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# every check runs, and the pending list is printed, before the status is returned
+test: build sizing
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

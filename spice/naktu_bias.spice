@@ -1,0 +1,169 @@
+* naktu_bias: PTAT and reference currents, enable level shift, header drive and bias_ok
+
+.subckt naktu_bias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok
+
+* en level shift
+xinv_en_p enb_l en vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinv_en_n enb_l en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xls_en_n1 ls_en1 en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; wide, so a 1.14 V gate overcomes the cold slow pMOS
+xls_en_n2 ls_en2 enb_l vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls_en_p1 ls_en1 ls_en2 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xls_en_p2 ls_en2 ls_en1 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf_enb_p enb ls_en2 vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuf_enb_n enb ls_en2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbuf_enh_p enh enb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbuf_enh_n enh enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* header drive, low while en is high
+* The headers follow en, not run: with the tails up and the headers off, stage 1 would draw its
+* tail current through the detector loads, and the c2c's hv input pair needs no protection.
+xinv_hdr_p hdr_off en vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinv_hdr_n hdr_off en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinv_hdr2_p hdr_on hdr_off vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinv_hdr2_n hdr_on hdr_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xls_hdr_n1 ls_hdr1 hdr_on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls_hdr_n2 ls_hdr2 hdr_off vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls_hdr_p1 ls_hdr1 ls_hdr2 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xls_hdr_p2 ls_hdr2 ls_hdr1 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhdr_p hdrb ls_hdr2 vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; drives the three limiter headers
+xhdr_n hdrb ls_hdr2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc_hdrb hdrb vss cparasitic c=10f
+
+* PTAT core, 16 units at 4 I against 32 units at I, so dVBE = VT ln 8
+xq1_1 vb vb vss vss npn13G2 Nx=1
+xq1_2 vb vb vss vss npn13G2 Nx=1
+xq1_3 vb vb vss vss npn13G2 Nx=1
+xq1_4 vb vb vss vss npn13G2 Nx=1
+xq1_5 vb vb vss vss npn13G2 Nx=1
+xq1_6 vb vb vss vss npn13G2 Nx=1
+xq1_7 vb vb vss vss npn13G2 Nx=1
+xq1_8 vb vb vss vss npn13G2 Nx=1
+xq1_9 vb vb vss vss npn13G2 Nx=1
+xq1_10 vb vb vss vss npn13G2 Nx=1
+xq1_11 vb vb vss vss npn13G2 Nx=1
+xq1_12 vb vb vss vss npn13G2 Nx=1
+xq1_13 vb vb vss vss npn13G2 Nx=1
+xq1_14 vb vb vss vss npn13G2 Nx=1
+xq1_15 vb vb vss vss npn13G2 Nx=1
+xq1_16 vb vb vss vss npn13G2 Nx=1
+
+xq2_1 pg vb e2 vss npn13G2 Nx=1
+xq2_2 pg vb e2 vss npn13G2 Nx=1
+xq2_3 pg vb e2 vss npn13G2 Nx=1
+xq2_4 pg vb e2 vss npn13G2 Nx=1
+xq2_5 pg vb e2 vss npn13G2 Nx=1
+xq2_6 pg vb e2 vss npn13G2 Nx=1
+xq2_7 pg vb e2 vss npn13G2 Nx=1
+xq2_8 pg vb e2 vss npn13G2 Nx=1
+xq2_9 pg vb e2 vss npn13G2 Nx=1
+xq2_10 pg vb e2 vss npn13G2 Nx=1
+xq2_11 pg vb e2 vss npn13G2 Nx=1
+xq2_12 pg vb e2 vss npn13G2 Nx=1
+xq2_13 pg vb e2 vss npn13G2 Nx=1
+xq2_14 pg vb e2 vss npn13G2 Nx=1
+xq2_15 pg vb e2 vss npn13G2 Nx=1
+xq2_16 pg vb e2 vss npn13G2 Nx=1
+xq2_17 pg vb e2 vss npn13G2 Nx=1
+xq2_18 pg vb e2 vss npn13G2 Nx=1
+xq2_19 pg vb e2 vss npn13G2 Nx=1
+xq2_20 pg vb e2 vss npn13G2 Nx=1
+xq2_21 pg vb e2 vss npn13G2 Nx=1
+xq2_22 pg vb e2 vss npn13G2 Nx=1
+xq2_23 pg vb e2 vss npn13G2 Nx=1
+xq2_24 pg vb e2 vss npn13G2 Nx=1
+xq2_25 pg vb e2 vss npn13G2 Nx=1
+xq2_26 pg vb e2 vss npn13G2 Nx=1
+xq2_27 pg vb e2 vss npn13G2 Nx=1
+xq2_28 pg vb e2 vss npn13G2 Nx=1
+xq2_29 pg vb e2 vss npn13G2 Nx=1
+xq2_30 pg vb e2 vss npn13G2 Nx=1
+xq2_31 pg vb e2 vss npn13G2 Nx=1
+xq2_32 pg vb e2 vss npn13G2 Nx=1
+xr_ptat e2 vss vss rppd w=2u l=19.6u b=0   ; 53.8 mV / 21 uA
+xm1 pg pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 21 uA, so its gm outweighs the 32 collectors on pg
+xm2 vb pg vcc vcc sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; 4 x M1, with the unit counts a density ratio of 8
+xc_pg pg vss cparasitic c=5f
+xc_vb vb vss cparasitic c=10f
+
+* core start-up, pulls pg down until a vb copy outruns a weak sink
+* The unit feeds a pMOS diode rather than a pull-up, so it never saturates, because a saturated
+* unit stalled the transient of the whole receiver.
+xup_q upd vb vss vss npn13G2 Nx=1   ; 5.3 uA once the core is up
+xup_pd upd upd vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xup_pm dd upd vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xup_weak dd vcc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 1 uA, so the kick ends near 20% of the final unit current
+xup_reset dd enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; rearms the kick within a short en low pulse
+xnor_p1 nor_mid enb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_p2 kick dd nor_mid vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_n1 kick dd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnor_n2 kick enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick pg kick vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* core power-down
+xoff_pg pg enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_vb vb enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PTAT relay to the output gate line po
+xrelay nd pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 21 uA, as wide as M1 for matching
+xnd nd nd vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; long, for matching
+xnm po nd vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 42 uA into the po diode
+xpd po po vcc vcc sg13_hv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u   ; 0.15 V overdrive leaves itl headroom at slow
+xoff_nd nd enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_po po enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc_po po vss cparasitic c=10f
+
+* po slew aid: the relay alone would take 20 ns to pull the 1.5 pF line down from vcc
+xpo_det pod po vcc vcc sg13_hv_pmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u   ; 1/8 of the po diode
+xpo_weak pod vcc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpo_reset pod enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpo_nor_p1 po_mid enb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpo_nor_p2 po_kick pod po_mid vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpo_nor_n1 po_kick pod vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpo_nor_n2 po_kick enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpo_kick po po_kick vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PTAT outputs
+xp_idet idet_m po vcc vcc sg13_hv_pmos w=208u l=0.5u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u   ; 4 x po diode, 168 uA
+xp_itl1 itl1_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
+xp_itl itl_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
+
+* reference mirrors from iref
+xref iref iref vss vss sg13_hv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; stays on in power-down so the pin sits low
+xna pr_sw iref vss vss sg13_hv_nmos w=2.1u l=1u as=0.714p ad=0.714p ps=4.88u pd=4.88u   ; 5% over 1/5, for the lower VDS of the pr side
+xna_sw pr enh pr_sw vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpr pr pr vcc vcc sg13_hv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u   ; 10 uA at 0.25 V overdrive
+xoff_pr pr enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_idac idac_m pr vcc vcc sg13_hv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xp_ic2c ic2c_m pr vcc vcc sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xc_pr pr vss cparasitic c=5f
+
+* bias_ok, reference copy against a PTAT sink and PTAT copy against a reference sink
+xok_pa oka pr vcc vcc sg13_hv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u   ; 10 uA from iref
+xok_na oka nd vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1/4 of the relay diode, 5.3 uA PTAT, half the reference copy
+xok_pb okb po vcc vcc sg13_hv_pmos w=13u l=0.5u as=4.42p ad=4.42p ps=26.68u pd=26.68u   ; 10.5 uA PTAT, twice the reference sink
+xok_nb okb_sw iref vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 5 uA from iref
+xok_nb_sw okb enh okb_sw vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoff_oka oka enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_okb okb enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bias_ok gate on vddl, in hv devices because oka and okb swing to vcc
+xok_nand_p1 okn oka vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_nand_p2 okn okb vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_nand_n1 okn oka ok_mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_nand_n2 ok_mid okb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_inv_p bias_ok okn vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_inv_n bias_ok okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output ammeters and wire loads
+videt idet_m idet dc 0
+vitl1 itl1_m itl1 dc 0
+vitl itl_m itl dc 0
+vidac idac_m idac dc 0
+vic2c ic2c_m ic2c dc 0
+xc_idet idet vss cparasitic c=10f
+xc_itl1 itl1 vss cparasitic c=10f
+xc_itl itl vss cparasitic c=10f
+xc_idac idac vss cparasitic c=10f
+xc_ic2c ic2c vss cparasitic c=10f
+
+.ends naktu_bias

@@ -1,0 +1,80 @@
+* naktu_c2c: CML-to-CMOS output stage on vddl
+
+.subckt naktu_c2c vcc vddl vss o3p o3n ic2c run data
+
+* bias from ic2c
+XREF ic2c ic2c vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTAIL1 tail ic2c vss vss sg13_hv_nmos w=30u l=1u ng=15 as=5.4p ad=5.1p ps=60.7u pd=56u ; x15, 300 uA
+XTAIL2 tail2 ic2c vss vss sg13_hv_nmos w=15u l=1u ng=8 as=2.8p ad=2.6p ps=30.9u pd=27.4u ; x7.5, 150 uA a comparator
+XTAIL3 tail3 ic2c vss vss sg13_hv_nmos w=15u l=1u ng=8 as=2.8p ad=2.6p ps=30.9u pd=27.4u
+
+* gate stoppers
+* They give the input pair's gates their own nets, so the clamp sits on inp and inn.
+XRGP o3p inp vss rppd w=1u l=0.5u
+XRGN o3n inn vss rppd w=1u l=0.5u
+
+* input clamp, on while run is low
+XCLP inp runb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCLN inn runb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRUN run runb vddl vss naktu_c2c_inv wn=1u wp=2u
+
+* preamplifier: hv pair at stage 3 common mode, drains near vddl
+XM1 outn inp tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=1.36p ps=11.1u pd=8.38u ; hv oxide, because the gates sit at 1.28 to 1.43 V
+XM2 outp inn tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=1.36p ps=11.1u pd=8.38u
+XRLP vddl outp vss rppd w=1u l=4.9u ; 1.33 kohm, 0.4 V swing at 300 uA
+XRLN vddl outn vss rppd w=1u l=4.9u
+
+* second stage, two mirror-load comparators of opposite sense
+* The two single-ended paths are cross-coupled down to the gating, so that each data edge is the
+* crossing of one rising and one falling path and the mirror's slow edge does not skew rise against fall.
+XM3 dio outp tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM4 cmp outn tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM5 dio dio vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM6 cmp dio vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM3X diox outn tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM4X cmpx outp tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM5X diox diox vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+XM6X cmpx diox vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.52u pd=4.34u
+
+* complementary inverter paths with weak cross-coupling
+* First gates take run, so both paths sit at rails in power-down (cmpb high, cmpxb low) while the
+* comparators float with no tail current. A plain inverter here would see a mid-level input.
+XI1 cmp run cmpb vddl vss naktu_c2c_nand2 wn=2u wp=2u
+XI1X cmpx runb cmpxb vddl vss naktu_c2c_nor2 wn=1u wp=4u
+XK1 cmpb cmpxb vddl vss naktu_c2c_inv wn=0.3u wp=0.6u
+XK1X cmpxb cmpb vddl vss naktu_c2c_inv wn=0.3u wp=0.6u
+XI2 cmpb cmpd vddl vss naktu_c2c_inv wn=1.5u wp=3u
+XI2X cmpxb cmpxd vddl vss naktu_c2c_inv wn=1.5u wp=3u
+XK2 cmpd cmpxd vddl vss naktu_c2c_inv wn=0.5u wp=1u
+XK2X cmpxd cmpd vddl vss naktu_c2c_inv wn=0.5u wp=1u
+
+* output gating and driver, with a dummy gate that loads the other path alike
+XG cmpd run datab vddl vss naktu_c2c_nand2 wn=2u wp=3u
+XGX cmpxd run datax vddl vss naktu_c2c_nand2 wn=2u wp=3u
+XI3 datab data vddl vss naktu_c2c_inv wn=4.9u wp=3.1u ; skewed down, evens rise and fall between slow and fast
+
+* wire loads
+XCW1 outp vss cparasitic c=3f
+XCW2 outn vss cparasitic c=3f
+XCW3 data vss cparasitic c=3f
+
+.ends naktu_c2c
+
+.subckt naktu_c2c_inv a y vdd vss wn=0.3u wp=0.6u
+XMP y a vdd vdd sg13_lv_pmos w=wp l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMN y a vss vss sg13_lv_nmos w=wn l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends naktu_c2c_inv
+
+.subckt naktu_c2c_nand2 a b y vdd vss wn=2u wp=3u
+XMPA y a vdd vdd sg13_lv_pmos w=wp l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB y b vdd vdd sg13_lv_pmos w=wp l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMNA y a x vss sg13_lv_nmos w=wn l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB x b vss vss sg13_lv_nmos w=wn l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends naktu_c2c_nand2
+
+.subckt naktu_c2c_nor2 a b y vdd vss wn=1u wp=4u
+XMPA x a vdd vdd sg13_lv_pmos w=wp l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB y b x vdd sg13_lv_pmos w=wp l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMNA y a vss vss sg13_lv_nmos w=wn l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB y b vss vss sg13_lv_nmos w=wn l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends naktu_c2c_nor2

@@ -1,0 +1,54 @@
+"""The bias bench's own figures on a stand-in with known currents, levels and supply draw."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "bias.sp"
+STUB = ROOT / "tests" / "cases" / "bias_dev_stub.spice"
+
+
+
+@pytest.fixture(autouse=True)
+def tools_present():
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice or PDK_ROOT is missing")
+
+
+def run_bench(tmp_path, params):
+    deck = BENCH.read_text()
+    include = ".include $ROOT/spice/naktu_bias.spice"
+    assert include in deck
+    values = " ".join(f"{k}={v}" for k, v in params.items())
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = "\n".join([f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerHBT.lib hbt_typ",
+                        f".lib {models}/cornerCAP.lib cap_typ", f".param vdd=1.5 vddl=1.2 {values}"])
+    deck = deck.replace(include, f"{header}\n.include {STUB}")
+    (tmp_path / "bias.sp").write_text(deck)
+    shutil.copy(models.parent / ".spiceinit", tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=300, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+@pytest.mark.parametrize("tau_det, tau_dac", [(4, 2), (2, 4)])
+def test_settling_currents_and_supply(tmp_path, tau_det, tau_dac):
+    figures = run_bench(tmp_path, {"tau_det": f"{tau_det}n", "tau_dac": f"{tau_dac}n", "ok_ns": 12})
+    assert figures["settle_idet_ns"] == pytest.approx(tau_det * 4.60517, abs=0.15)
+    assert figures["settle_idac_ns"] == pytest.approx(tau_dac * 4.60517, abs=0.15)
+    assert figures["idet_ua"] == pytest.approx(168, rel=1e-3)
+    assert figures["ic2c_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["bias_ok_ns"] == pytest.approx(12, abs=0.1)
+    assert figures["sleep_vcc_na"] == pytest.approx(20, rel=0.01)
+    assert figures["sleep_vddl_na"] == pytest.approx(3, rel=0.01)
+    # 100 uA own plus 298 uA of outputs from 1.5 V, and 3 nA from 1.2 V
+    assert figures["active_uw"] == pytest.approx(1.5 * 398, rel=0.01)
+    assert figures["hdrb_on_v"] == pytest.approx(0, abs=1e-6)
+    assert figures["hdrb_off_v"] == pytest.approx(1.5, abs=1e-6)
