@@ -46,7 +46,7 @@ Cready ready 0 5f
 .save v(xrx.xafe.xcore.e1) v(xrx.xafe.xlim.e2) v(xrx.xafe.xlim.e3)
 .save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
-.tran 100p {tstop}
+.tran 500p {tstop}
 
 .control
 run

@@ -55,7 +55,7 @@ Iramp detp 0 PWL(0 0 {tramp} 0 {tramp+1n} -20u {tramp+201n} 60u {tramp+202n} 0)
 
 .control
 * calibrated
-tran 100p 426n
+tran 500p 426n
 let x = v(detn) - v(detp)
 meas tran x_zero avg x from=190n to=200n
 meas tran x_flip find x when v(data)=0.6 rise=1 from=202n to=401n
@@ -73,19 +73,20 @@ let ready_before_ramp = ready_v gt 0.6
 let residual_signed_mv = (x_flip - x_zero) * 1000 - 3
 let residual_mv = abs(residual_signed_mv)
 let one_level_mv = (x_burst - x_quiet) * 1000
+print residual_mv residual_signed_mv trim_code one_level_mv ready_before_ramp
 
 * code 32, logic bypassed from the start
 * The ramp starts 100 ns earlier here, because there is no search to wait for.
 alterparam tramp=60n
 reset
 alter vsel dc = 1.2
-tran 100p 262n
+tran 500p 262n
 let x = v(detn) - v(detp)
 meas tran x_zero32 avg x from=50n to=60n
 meas tran x_flip32 find x when v(data)=0.6 rise=1 from=62n to=261n
 let untrimmed_signed_mv = (x_flip32 - x_zero32) * 1000
 let untrimmed_mv = abs(untrimmed_signed_mv)
 
-print residual_mv residual_signed_mv untrimmed_mv untrimmed_signed_mv trim_code one_level_mv ready_before_ramp
+print untrimmed_mv untrimmed_signed_mv
 .endc
 .end
