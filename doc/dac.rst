@@ -61,56 +61,39 @@ search     vddl       adds one unit on detn while high
 Bench and results
 -----------------
 
-``benches/dac.sp`` loads the DAC with the core's own loads, ``rppd w=1u
-l=0.935u`` from vcc to detp and detn (241.6 ohm of body at 260 ohm/sq over
-1.006 um of effective width, plus 68.6 ohm of heads, 310 ohm at tt). The 10
-uA reference is a bench current source. The bench sets all 64 codes with
-``alter`` and ``op``, first with search low and then high, and then runs an
-.ac at 1 GHz at code 32 for the capacitance that the DAC adds to each node.
-The power-down figure is an operating point with idac at zero.
+``benches/dac.sp`` loads the DAC with the detector's own loads, ``rppd w=2u l=2.52u`` (360 ohm
+at tt) from vcc to detp and detn. The 10 uA reference is a bench current source. The bench sets
+all 64 codes with ``alter`` and ``op``, first with search low and then high, and then runs an .ac
+at 1 GHz at code 32 for the capacitance that the DAC adds to each node. The power-down figure is
+an operating point with idac at zero.
 
-The step follows the load resistor, because idac comes from iref and does not
-track rppd. The unit was set so that the wcs and bcs corners fall inside the
-+-10% step budget.
+The figures below are schematic runs from ``signoff run signoff/naktu.toml`` in the CI run of
+2026-12-20 (steps and carry errors) and from ``signoff sim`` of the dac bench at each corner
+(capacitance and power-down) on the same netlist.
 
-=============================  =====  =====  =====  ===============  ===============
-Figure                         tt     slow   fast   slow, 20 seeds   fast, 20 seeds
-=============================  =====  =====  =====  ===============  ===============
-Mean step (mV)                 0.758  0.824  0.680  0.818 to 0.862   0.676 to 0.711
-Span, code 0 to 63 (mV)        47.7   51.9   42.9   51.6 to 54.3     42.6 to 44.8
-31-to-32 carry error (mV)      0.000  0.000  0.000  at most 0.147    at most 0.100
-Largest step error (mV)        0.000  0.000  0.001  at most 0.204    at most 0.150
-x at code 32 (mV)              0.000  0.000  -0.007 -0.52 to 0.63    -0.45 to 0.51
-Search half step (mV)          0.379  0.412  0.340  0.392 to 0.471   0.327 to 0.383
-Capacitance on detp (fF)       35.9   36.8   37.4
-Capacitance on detn (fF)       36.3   37.2   37.9
+=============================  =====  =====  =====  ==============================
+Figure                         tt     slow   fast   20 seeds each at slow and fast
+=============================  =====  =====  =====  ==============================
+Mean step (mV)                 0.761  0.850  0.669
+31-to-32 carry error (mV)      0.000  0.000  0.000  at most 0.157
+Capacitance on detn (fF)       36.1   36.9   37.8
 Power-down current (nA)        0.56   0.03   36.0
-=============================  =====  =====  =====  ===============  ===============
+=============================  =====  =====  =====  ==============================
 
-These are schematic runs with the kit's models (``signoff sim`` on a
-development configuration). The seeded runs include the loads' own mismatch,
-which is what moves x at code 32.
-
-The mean step holds the +-10% window at every corner without mismatch, but
-with only 0.15% of margin at slow. Over 20 seeds at slow it reaches 0.862 mV,
-because the reference diode and the loads add about 1.5% (1 sigma) of scale
-error on top of the wcs resistor. The bias block's idac also moves with the
-corner (9.5 uA at slow, 10.35 uA at fast into its own test load), which
-partly offsets the resistor corner in the receiver but not in this bench.
+The step follows the load resistor, because idac comes from iref and does not track rppd, so the
+resistor corners alone move it by about 11% either way and the dac_step row (0.675 to 0.825 mV) is
+missed at slow and fast. An idac that follows rppd is the fix.
 
 The node capacitance is well above the 15 fF that was aimed at. The switches
 must stay in triode to keep the sink drain voltage, and in triode every cell
 that is steered to a node shows its own common node (switch channel and
-junctions, eight sink drains) at that node. With the stage-1 and unit load
-of about 100 fF and a load of 341 ohm (310 ohm plus 10%), 37 fF puts the detector pole
-near 3.4 GHz at slow, above the 2.5 GHz floor, but with less margin than
-planned. At code 63 all seven segments sit on detp, so that node takes
-more (not measured). A cascode under each switch would hide the sink drains and is the next
-step if the pole becomes short.
+junctions, eight sink drains) at that node. At code 63 all seven segments sit
+on detp, so that node takes more (not measured). A cascode under each switch
+would hide the sink drains.
 
 Planted fault
 -------------
 
 ``tests/faults/dac_short_segment.patch`` removes one unit of segment 4. The
-31-to-32 step then loses a whole unit, and the carry error at tt reads
-0.75 mV against the 0.3 mV row.
+31-to-32 step then loses a whole unit, which the dac_carry_error row (0.3 mV)
+catches; the faults check of ``signoff run`` plants it in a copy.
