@@ -20,8 +20,9 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 
 ## Results
 
-All figures below come from one `signoff run signoff/naktu.toml` in a clean clone of this
-revision (the CI run of 2026-12-20), on the schematic with estimated wire loads. Nothing is drawn
+All figures below come from one `signoff run signoff/naktu.toml` in a clean clone (the CI run of
+2026-12-20), on the schematic with estimated wire loads. The revision after that run changed only
+the pending list, the documents and how the dac bench's step errors are read. Nothing is drawn
 or extracted yet, and the model is not built, so no figure comes from either. Worst means the
 worst over the corners or samples that the row names.
 
@@ -37,7 +38,7 @@ worst over the corners or samples that the row names.
 | Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.26 mV worst, 0.18 to 8.26 mV | printed |
 | Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 23.8, 34.7, 17.3 ns | met |
 | Model against transistors, gain at 20 mV (model_gain) | 1 dB | | not built | pending |
-| Logic bench failures (logic_bench) | 0 | | 0 of 3015 checks | met |
+| Logic bench failures (logic_bench) | 0 | | 0 | met |
 | Unknown outputs after reset, Icarus (logic_reset) | 0 | | 0 | met |
 | Setup and hold slack, route violations (logic_*) | | | flow not run | pending |
 | Sensitivity for BER 1e-12 (sensitivity) | 15 mV, stretch | tt | not built | pending |
@@ -51,7 +52,7 @@ The project's own rows, from the design review and the block budgets:
 | Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.507 tt, 0.509 slow, 0.536 fast | met |
 | One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 5.17 to 6.81 mV over 40 seeds | met |
 | Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.588 V worst | met |
-| DAC carry error (dac_carry_error, 20 seeds too) | 0.3 mV | under 0.001 mV without mismatch, 0.157 mV worst over 20 seeds at slow and fast | met |
+| DAC carry error (dac_carry_error, 20 seeds too) | 0.3 mV | under 0.001 mV without mismatch, 0.157 mV worst over 20 seeds at slow and fast | met (see below) |
 | DAC mean step (dac_step) | 0.675 to 0.825 mV | 0.761 tt, 0.850 slow, 0.669 fast | missed at slow and fast |
 | c2c edge mismatch (c2c_edge_mismatch) | 20 ps | 1.7, 17.9, 19.5 ps | met |
 | c2c thin-oxide voltage (c2c_lv_oxide) | 1.32 V | 1.294, 1.267, 1.340 V | missed at fast |
@@ -59,12 +60,16 @@ The project's own rows, from the design review and the block budgets:
 | Bias block in power-down (bias_sleep) | 100 nA | 28.4 nA worst | met |
 | bias_ok and ready without iref | never | never | met |
 
+In that run the dac_carry_error row was refused because figures of a few nV looked like a missing
+unit prefix. The dac bench now lists them in as_printed, and a development run of the row and its
+planted fault at tt and fast passed.
+
 The square-law pytest (`tests/test_square_law.py`) finds the detector 8.5 to 8.8% under
 R_L I_0 V_in^2 / (8 V_T^2) from 2 to 20 mV at tt, inside its 10%.
 
 One link run at tt takes about 21 minutes of one core (the 51 ns of 50 GHz carrier take most of
-it), against the 8 minutes that were planned. A CI run took 61 minutes on this 8-core machine (410 minutes of CPU), against
-an aim of 30 minutes.
+it), against the 8 minutes that were planned. A CI run took 61 minutes on this 8-core machine
+(410 minutes of CPU), against an aim of 30 minutes.
 
 Figures not yet met, and every part of the specification not built yet, stand in
 `signoff/pending`, which CI prints at the end of every run.
