@@ -21,7 +21,7 @@ case below has the test or run that shows it, or stands on the pending list in
      - serious
      - Centre-tapped tank (a lumped model of the kit's inductor3) across Nx = 1 units, bases biased
        through the centre tap, one level near twice the step. The base resistance of the units
-       limits the loaded Q, so the bases see 0.78 to 0.80 of the EMF, not 0.9.
+       limits the loaded Q, so the bases see 0.75 (slow) to 0.82 (fast) of the EMF in the link runs, not 0.9.
      - ``link`` prints ``base_ratio`` and ``threshold_fraction`` at every corner (rows
        ``base_amplitude`` and ``one_level``). The .ac sweep over 45 to 55 GHz at three corners is
        pending (``input_ac_sweep``).

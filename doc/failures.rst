@@ -12,8 +12,9 @@ Fix: 150 um in 30 fingers a header, 90 ohm at slow, about 20 mV at tt.
 
 One level off centre with 310 ohm loads
 ---------------------------------------
-With R_L = 310 ohm the 30 mV one level was 5.05 mV at tt (t = 0.59), and it falls as 1/T, so t
-would leave the 0.38 to 0.62 window at 85 C. The bases see 0.78 to 0.80 of the EMF, not the 0.9
+With R_L = 310 ohm the 30 mV one level was 5.05 mV at tt (t = 0.59) in a transient of core and
+limiter with ideal bias currents, not committed, and it falls as 1/T, so t
+would leave the 0.38 to 0.62 window at 85 C. The bases see 0.75 to 0.82 of the EMF (link runs at three corners), not the 0.9
 first assumed, because the units' base resistance loads the tank. Fix: R_L = 360 ohm (R_L I_0 =
 60 mV), which puts the one level near 5.9 mV at tt. The DAC reference was scaled by 310/360 to keep
 the 0.75 mV step. The detector node pole at slow drops to about 2.1 GHz without the DAC, under the
