@@ -50,3 +50,7 @@ Open
   about 10%. The step row fails at slow over mismatch. An idac that tracks rppd is the fix.
 - The c2c's largest thin-oxide voltage at fast is 1.34 V, from 50 to 80 mV of undershoot below vss
   on two internal nodes for a few picoseconds.
+- With the headers following en, the c2c clamp (run low) pulls its gate nodes toward vss through
+  the 200 ohm stoppers while stage 3 is powered, for the 50 ns between en and run. No row fails on
+  it, but stage 3 sits clamped and draws extra current in that window. Releasing the clamp with
+  bias_ok, or clamping behind the stage-3 loads only in power-down, is the candidate.
