@@ -54,3 +54,7 @@ Open
   the 200 ohm stoppers while stage 3 is powered, for the 50 ns between en and run. No row fails on
   it, but stage 3 sits clamped and draws extra current in that window. Releasing the clamp with
   bias_ok, or clamping behind the stage-3 loads only in power-down, is the candidate.
+- Jitter at slow is 77.7 ps against 100 ps (link at slow, schematic). Split by edge, rising edges
+  arrive 661 to 681 ps after the envelope and falling edges 603 to 622 ps, so about 55 ps is a
+  systematic rise-fall skew (threshold position, c2c edge mismatch of 17.9 ps) and about 20 ps a
+  spread with run length. The skew is the part to cut before residual offset is added to it.
