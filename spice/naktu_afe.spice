@@ -2,7 +2,8 @@
 .subckt naktu_afe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn
 
 Xbias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok naktu_bias
-Xcore vcc vss inp inn idet itl1 vh1 detp detn o1p o1n naktu_core
+Xinput inp inn bp bn idet vss naktu_input
+Xcore vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n naktu_core
 Xlim vcc vss o1p o1n itl hdrb vh1 o3p o3n naktu_lim
 Xdac vcc vddl vss detp detn idac t0 t1 t2 t3 t4 t5 search naktu_dac
 Xc2c vcc vddl vss o3p o3n ic2c run data naktu_c2c

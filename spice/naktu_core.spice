@@ -1,17 +1,8 @@
-* naktu_core: coupling, tank, push-push detector with matched dummy, loads, limiter stage 1
-.subckt naktu_core vcc vss inp inn idet itl1 vh1 detp detn o1p o1n
-
-* input coupling
-XCcpa inp bp cap_cmim w=18u l=18u   ; 0.5 pF, 6 ohm at 50 GHz against the 50 ohm source
-XCcpb inn bn cap_cmim w=18u l=18u
-Xcwbp bp vss cparasitic c=6f        ; plate and wire to the array
-Xcwbn bn vss cparasitic c=6f
-
-* tank across the bases
-Xtank bp bn idet vss naktu_tank
+* naktu_core: push-push detector, matched dummy, reference diode, cascodes, loads, limiter stage 1
+.subckt naktu_core vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n
 
 * reference diode
-* Sixteen separate units so that one unit's area draw moves I_0 by 2.5%, not 10%.
+* Sixteen separate units, so that one unit's area draw moves I_0 by 2.5%, not 10%.
 XQref1 idet idet vss vss npn13G2 Nx=1   ; idet/16 = 10.5 uA a unit, as in the pairs
 XQref2 idet idet vss vss npn13G2 Nx=1
 XQref3 idet idet vss vss npn13G2 Nx=1
@@ -28,11 +19,68 @@ XQref13 idet idet vss vss npn13G2 Nx=1
 XQref14 idet idet vss vss npn13G2 Nx=1
 XQref15 idet idet vss vss npn13G2 Nx=1
 XQref16 idet idet vss vss npn13G2 Nx=1
-XCvb idet vss cap_cmim w=20u l=20u   ; keeps the centre tap quiet at 50 GHz
-Xcwvb idet vss cparasitic c=10f
 
-* detector and dummy
-Xdet vcc vss bp bn idet detp detn naktu_det
+* main pair, collectors summed on colp
+* The emitters go straight to vss, because a shared tail would hold the sum constant and cancel
+* the envelope.
+XQma1 colp bp vss vss npn13G2 Nx=1   ; 10.5 uA a unit keeps the square law within 9%
+XQma2 colp bp vss vss npn13G2 Nx=1
+XQma3 colp bp vss vss npn13G2 Nx=1
+XQma4 colp bp vss vss npn13G2 Nx=1
+XQma5 colp bp vss vss npn13G2 Nx=1
+XQma6 colp bp vss vss npn13G2 Nx=1
+XQma7 colp bp vss vss npn13G2 Nx=1
+XQma8 colp bp vss vss npn13G2 Nx=1
+XQma9 colp bp vss vss npn13G2 Nx=1
+XQma10 colp bp vss vss npn13G2 Nx=1
+XQmb1 colp bn vss vss npn13G2 Nx=1   ; ten a side, about 60 fF that the input match absorbs
+XQmb2 colp bn vss vss npn13G2 Nx=1
+XQmb3 colp bn vss vss npn13G2 Nx=1
+XQmb4 colp bn vss vss npn13G2 Nx=1
+XQmb5 colp bn vss vss npn13G2 Nx=1
+XQmb6 colp bn vss vss npn13G2 Nx=1
+XQmb7 colp bn vss vss npn13G2 Nx=1
+XQmb8 colp bn vss vss npn13G2 Nx=1
+XQmb9 colp bn vss vss npn13G2 Nx=1
+XQmb10 colp bn vss vss npn13G2 Nx=1
+
+* dummy, no input
+XQd1 coln idet vss vss npn13G2 Nx=1   ; carries the main pair's quiescent 2*I_0
+XQd2 coln idet vss vss npn13G2 Nx=1
+XQd3 coln idet vss vss npn13G2 Nx=1
+XQd4 coln idet vss vss npn13G2 Nx=1
+XQd5 coln idet vss vss npn13G2 Nx=1
+XQd6 coln idet vss vss npn13G2 Nx=1
+XQd7 coln idet vss vss npn13G2 Nx=1
+XQd8 coln idet vss vss npn13G2 Nx=1
+XQd9 coln idet vss vss npn13G2 Nx=1
+XQd10 coln idet vss vss npn13G2 Nx=1
+XQd11 coln idet vss vss npn13G2 Nx=1
+XQd12 coln idet vss vss npn13G2 Nx=1
+XQd13 coln idet vss vss npn13G2 Nx=1
+XQd14 coln idet vss vss npn13G2 Nx=1
+XQd15 coln idet vss vss npn13G2 Nx=1
+XQd16 coln idet vss vss npn13G2 Nx=1
+XQd17 coln idet vss vss npn13G2 Nx=1
+XQd18 coln idet vss vss npn13G2 Nx=1
+XQd19 coln idet vss vss npn13G2 Nx=1
+XQd20 coln idet vss vss npn13G2 Nx=1
+
+* common-base cascodes
+* They keep the 20 unit collectors and the DAC off the load node. The bases sit on vcc, which
+* leaves the detector units 0.54 V of V_CE at slow and the cascodes' own V_BC under 0.2 V.
+XQcp1 detp vcc colp vss npn13G2 Nx=1   ; I_0 a unit, 6 fF on the load node for the pair
+XQcp2 detp vcc colp vss npn13G2 Nx=1
+XQcn1 detn vcc coln vss npn13G2 Nx=1
+XQcn2 detn vcc coln vss npn13G2 Nx=1
+
+* loads
+XRLp vcc detp vss rppd w=2u l=2.63u   ; 375 ohm, R_L*I_0 = 39 mV puts the 30 mV one level near 6 mV
+XRLn vcc detn vss rppd w=2u l=2.63u
+Xcwcp colp vss cparasitic c=8f   ; array collector wiring
+Xcwcn coln vss cparasitic c=8f
+Xcwdp detp vss cparasitic c=6f
+Xcwdn detn vss cparasitic c=6f
 
 * limiter stage 1, four units a side
 XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 37.5 uA a unit, sigma 1.8 mV at the input

@@ -16,17 +16,18 @@ CORNERS = {
     "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", vdd=1.58, temp=85),
 }
 BOLTZMANN_OVER_Q = 8.617333e-5
+UNITS = 10
 
 
 def deck(corner):
     setting = CORNERS[corner]
     lines = [
-        f"square-law check of naktu_det at {corner}",
+        f"square-law check of naktu_core at {corner}",
         f".lib cornerHBT.lib {setting['hbt']}",
         f".lib cornerRES.lib {setting['res']}",
         f".lib cornerCAP.lib {setting['cap']}",
         f".lib cornerMOShv.lib {setting['mos']}",
-        f".include {ROOT}/spice/naktu_det.spice",
+        f".include {ROOT}/spice/naktu_core.spice",
         f".temp {setting['temp']}",
         f"vcc vcc 0 {setting['vdd']}",
         ".option reltol=1e-5 abstol=1e-14",
@@ -36,14 +37,15 @@ def deck(corner):
     for index, amplitude in enumerate([0] + AMPLITUDES_MV):
         lines += [
             f"iref{index} 0 vb{index} 168u",
-            *[f"xr{index}_{unit} vb{index} vb{index} 0 0 npn13G2 Nx=1" for unit in range(16)],
+            f"itail{index} 0 itl{index} 50u",
             f"vp{index} bp{index} vb{index} sin(0 {amplitude / 2}m 1g)",
             f"vn{index} vb{index} bn{index} sin(0 {amplitude / 2}m 1g)",
-            f"xd{index} vcc 0 bp{index} bn{index} vb{index} detp{index} detn{index} naktu_det",
+            f"xd{index} vcc 0 bp{index} bn{index} vb{index} itl{index} vcc colp{index} coln{index} "
+            f"detp{index} detn{index} o1p{index} o1n{index} naktu_core",
         ]
         probes.append(f"let x{index} = v(detn{index}) - v(detp{index})")
-    ic_main = " + ".join(f"@q.xd0.xqma{unit}.qnpn13g2[ic]" for unit in range(1, 17))
-    ic_all = ic_main + " + " + " + ".join(f"@q.xd0.xqmb{unit}.qnpn13g2[ic]" for unit in range(1, 17))
+    ic_main = " + ".join(f"@q.xd0.xqma{unit}.qnpn13g2[ic]" for unit in range(1, UNITS + 1))
+    ic_all = ic_main + " + " + " + ".join(f"@q.xd0.xqmb{unit}.qnpn13g2[ic]" for unit in range(1, UNITS + 1))
     lines += [
         ".control",
         "op",
@@ -103,7 +105,7 @@ def report(corner, i_zero, r_load, rows):
 def test_square_law_at_typical(tmp_path):
     i_zero, r_load, rows = run("tt", tmp_path)
     report("tt", i_zero, r_load, rows)
-    assert 140e-6 < i_zero < 200e-6
+    assert 80e-6 < i_zero < 130e-6
     for amplitude, _, _, error in rows:
         assert abs(error) <= 0.10, f"{amplitude} mV is {error * 100:+.1f}% off the formula"
 
