@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BUILD := build
 
-.PHONY: all build link test pytest signoff pending envelope clean
+.PHONY: all build link link-halfstep crossings test pytest signoff pending envelope clean
 
 all: build
 
@@ -22,6 +22,20 @@ envelope:
 
 link: build
 	$(SIGNOFF) sim signoff/naktu.toml link --corner tt --at gbps=2.5
+
+# the link at tt with half the step, and the change in one level and jitter
+link-halfstep: build
+	mkdir -p $(BUILD)
+	set -o pipefail; $(SIGNOFF) sim signoff/naktu.toml link linkhalf --corner tt --at gbps=2.5 --at vin_mv=30 \
+	  | tee $(BUILD)/halfstep.log
+	$(PYTHON) benches/halfstep.py $(BUILD)/halfstep.log
+
+# each block's shortest bench at the crossed corners, and the link there with a residual offset
+CROSSED := ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
+crossings: build
+	$(SIGNOFF) sim corners/crossings.toml bias dac c2c ac --corner $(CROSSED) --samples 0
+	$(SIGNOFF) sim corners/crossings.toml linkres --corner ss_hot,ff_cold \
+	  --at gbps=2.5 --at vin_mv=30 --at residual_mv=1.5,-1.5
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -26,7 +26,7 @@ Bcarn sn 0 V = -0.5*vin*v(env)*sin(2*pi*fcarrier*time)
 Rsp sp inp 50
 Rsn sn inn 50
 
-Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn naktu_afe
+Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn colp coln naktu_afe
 Xlogic vddl 0 clk en bias_ok data thr0 thr1 thr2 lrun lsearch lt0 lt1 lt2 lt3 lt4 lt5 ready naktu_logic
 Cdata data 0 20f
 

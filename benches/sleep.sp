@@ -18,7 +18,7 @@ Rthr0 thr0 0 1k
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn naktu_afe
+Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn colp coln naktu_afe
 Xcal vddl 0 clk en bias_ok data thr0 thr1 thr2 run ready search t0 t1 t2 t3 t4 t5 naktu_cal_cells
 Cdata data 0 20f
 Cready ready 0 5f

@@ -1,5 +1,5 @@
 * naktu_afe: every analog block of the receiver, with the wires between them
-.subckt naktu_afe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn
+.subckt naktu_afe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn colp coln
 
 Xbias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok naktu_bias
 Xinput inp inn bp bn idet vss naktu_input

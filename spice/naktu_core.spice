@@ -2,77 +2,79 @@
 .subckt naktu_core vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n
 
 * reference diode
-* Sixteen separate units, so that one unit's area draw moves I_0 by 2.5%, not 10%.
-XQref1 idet idet vss vss npn13G2 Nx=1   ; idet/16 = 10.5 uA a unit, as in the pairs
-XQref2 idet idet vss vss npn13G2 Nx=1
-XQref3 idet idet vss vss npn13G2 Nx=1
-XQref4 idet idet vss vss npn13G2 Nx=1
-XQref5 idet idet vss vss npn13G2 Nx=1
-XQref6 idet idet vss vss npn13G2 Nx=1
-XQref7 idet idet vss vss npn13G2 Nx=1
-XQref8 idet idet vss vss npn13G2 Nx=1
-XQref9 idet idet vss vss npn13G2 Nx=1
-XQref10 idet idet vss vss npn13G2 Nx=1
-XQref11 idet idet vss vss npn13G2 Nx=1
-XQref12 idet idet vss vss npn13G2 Nx=1
-XQref13 idet idet vss vss npn13G2 Nx=1
-XQref14 idet idet vss vss npn13G2 Nx=1
-XQref15 idet idet vss vss npn13G2 Nx=1
-XQref16 idet idet vss vss npn13G2 Nx=1
+* Sixteen separate units, so that one unit's area draw moves I_0 by 2.5%, not 10%. The units of
+* the diode, the pair, the dummy and the cascodes run without self-heating (selft=0), because
+* each dissipates under 80 uW, alike on both sides, and the carrier moves it by a few percent.
+XQref1 idet idet vss vss npn13G2 Nx=1 selft=0   ; idet/16 = 10.5 uA a unit, as in the pairs
+XQref2 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref3 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref4 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref5 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref6 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref7 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref8 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref9 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref10 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref11 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref12 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref13 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref14 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref15 idet idet vss vss npn13G2 Nx=1 selft=0
+XQref16 idet idet vss vss npn13G2 Nx=1 selft=0
 
 * main pair, collectors summed on colp
 * The emitters go straight to vss, because a shared tail would hold the sum constant and cancel
 * the envelope.
-XQma1 colp bp vss vss npn13G2 Nx=1   ; 10.5 uA a unit keeps the square law within 9%
-XQma2 colp bp vss vss npn13G2 Nx=1
-XQma3 colp bp vss vss npn13G2 Nx=1
-XQma4 colp bp vss vss npn13G2 Nx=1
-XQma5 colp bp vss vss npn13G2 Nx=1
-XQma6 colp bp vss vss npn13G2 Nx=1
-XQma7 colp bp vss vss npn13G2 Nx=1
-XQma8 colp bp vss vss npn13G2 Nx=1
-XQma9 colp bp vss vss npn13G2 Nx=1
-XQma10 colp bp vss vss npn13G2 Nx=1
-XQmb1 colp bn vss vss npn13G2 Nx=1   ; ten a side, about 60 fF that the input match absorbs
-XQmb2 colp bn vss vss npn13G2 Nx=1
-XQmb3 colp bn vss vss npn13G2 Nx=1
-XQmb4 colp bn vss vss npn13G2 Nx=1
-XQmb5 colp bn vss vss npn13G2 Nx=1
-XQmb6 colp bn vss vss npn13G2 Nx=1
-XQmb7 colp bn vss vss npn13G2 Nx=1
-XQmb8 colp bn vss vss npn13G2 Nx=1
-XQmb9 colp bn vss vss npn13G2 Nx=1
-XQmb10 colp bn vss vss npn13G2 Nx=1
+XQma1 colp bp vss vss npn13G2 Nx=1 selft=0   ; 10.5 uA a unit keeps the square law within 9%
+XQma2 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma3 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma4 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma5 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma6 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma7 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma8 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma9 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma10 colp bp vss vss npn13G2 Nx=1 selft=0
+XQmb1 colp bn vss vss npn13G2 Nx=1 selft=0   ; ten a side, about 60 fF that the input match absorbs
+XQmb2 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb3 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb4 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb5 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb6 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb7 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb8 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb9 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb10 colp bn vss vss npn13G2 Nx=1 selft=0
 
 * dummy, no input
-XQd1 coln idet vss vss npn13G2 Nx=1   ; carries the main pair's quiescent 2*I_0
-XQd2 coln idet vss vss npn13G2 Nx=1
-XQd3 coln idet vss vss npn13G2 Nx=1
-XQd4 coln idet vss vss npn13G2 Nx=1
-XQd5 coln idet vss vss npn13G2 Nx=1
-XQd6 coln idet vss vss npn13G2 Nx=1
-XQd7 coln idet vss vss npn13G2 Nx=1
-XQd8 coln idet vss vss npn13G2 Nx=1
-XQd9 coln idet vss vss npn13G2 Nx=1
-XQd10 coln idet vss vss npn13G2 Nx=1
-XQd11 coln idet vss vss npn13G2 Nx=1
-XQd12 coln idet vss vss npn13G2 Nx=1
-XQd13 coln idet vss vss npn13G2 Nx=1
-XQd14 coln idet vss vss npn13G2 Nx=1
-XQd15 coln idet vss vss npn13G2 Nx=1
-XQd16 coln idet vss vss npn13G2 Nx=1
-XQd17 coln idet vss vss npn13G2 Nx=1
-XQd18 coln idet vss vss npn13G2 Nx=1
-XQd19 coln idet vss vss npn13G2 Nx=1
-XQd20 coln idet vss vss npn13G2 Nx=1
+XQd1 coln idet vss vss npn13G2 Nx=1 selft=0   ; carries the main pair's quiescent 2*I_0
+XQd2 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd3 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd4 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd5 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd6 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd7 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd8 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd9 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd10 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd11 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd12 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd13 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd14 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd15 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd16 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd17 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd18 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd19 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd20 coln idet vss vss npn13G2 Nx=1 selft=0
 
 * common-base cascodes
 * They keep the 20 unit collectors and the DAC off the load node. The bases sit on vcc, which
 * leaves the detector units 0.54 V of V_CE at slow and the cascodes' own V_BC under 0.2 V.
-XQcp1 detp vcc colp vss npn13G2 Nx=1   ; I_0 a unit, 6 fF on the load node for the pair
-XQcp2 detp vcc colp vss npn13G2 Nx=1
-XQcn1 detn vcc coln vss npn13G2 Nx=1
-XQcn2 detn vcc coln vss npn13G2 Nx=1
+XQcp1 detp vcc colp vss npn13G2 Nx=1 selft=0   ; I_0 a unit, 6 fF on the load node for the pair
+XQcp2 detp vcc colp vss npn13G2 Nx=1 selft=0
+XQcn1 detn vcc coln vss npn13G2 Nx=1 selft=0
+XQcn2 detn vcc coln vss npn13G2 Nx=1 selft=0
 
 * loads
 XRLp vcc detp vss rppd w=2u l=2.63u   ; 375 ohm, R_L*I_0 = 39 mV puts the 30 mV one level near 6 mV
@@ -82,15 +84,13 @@ Xcwcn coln vss cparasitic c=8f
 Xcwdp detp vss cparasitic c=6f
 Xcwdn detn vss cparasitic c=6f
 
-* limiter stage 1, four units a side
-XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 37.5 uA a unit, sigma 1.8 mV at the input
+* limiter stage 1, two units a side
+* Each unit's C_bc is multiplied by the stage gain onto the load node, so two units a side hold
+* the node's time constant; their offset (2.5 mV sigma at the input) is still trimmed by the DAC.
+XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 75 uA a unit
 XQs1a2 o1p detp e1 vss npn13G2 Nx=1
-XQs1a3 o1p detp e1 vss npn13G2 Nx=1
-XQs1a4 o1p detp e1 vss npn13G2 Nx=1
 XQs1b1 o1n detn e1 vss npn13G2 Nx=1
 XQs1b2 o1n detn e1 vss npn13G2 Nx=1
-XQs1b3 o1n detn e1 vss npn13G2 Nx=1
-XQs1b4 o1n detn e1 vss npn13G2 Nx=1
 XR1p vh1 o1p vss rppd w=1u l=3.61u   ; 1 kohm, 300 mV swing at 300 uA
 XR1n vh1 o1n vss rppd w=1u l=3.61u
 Xcw1p o1p vss cparasitic c=5f

@@ -22,14 +22,7 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 .ends naktu_logic
 
 .subckt naktu_rx vcc vddl vss inp inn iref en clk thr0 thr1 thr2 data ready trim0 trim1 trim2 trim3 trim4 trim5
-Xafe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn naktu_afe
-Xlogic vddl vss clk en bias_ok data thr0 thr1 thr2 run search t0 t1 t2 t3 t4 t5 ready naktu_logic
-
-* trim pins
-Xpin5 trim5 t5 vddl vss sg13g2_buf_1
-Xpin4 trim4 t4 vddl vss sg13g2_buf_1
-Xpin3 trim3 t3 vddl vss sg13g2_buf_1
-Xpin2 trim2 t2 vddl vss sg13g2_buf_1
-Xpin1 trim1 t1 vddl vss sg13g2_buf_1
-Xpin0 trim0 t0 vddl vss sg13g2_buf_1
+* The trim pins are the DAC code lines, driven by the logic's output cells.
+Xafe vcc vddl vss inp inn iref en run search trim0 trim1 trim2 trim3 trim4 trim5 bias_ok data detp detn colp coln naktu_afe
+Xlogic vddl vss clk en bias_ok data thr0 thr1 thr2 run search trim0 trim1 trim2 trim3 trim4 trim5 ready naktu_logic
 .ends naktu_rx
