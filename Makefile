@@ -12,8 +12,9 @@ all: build
 
 include rtl/rtl.mk
 include sizing/sizing.mk
+include layout/layout.mk
 
-build: cosim logic-netlist envelope
+build: cosim logic-netlist envelope layout
 
 # carrier envelope include, regenerated and compared with the committed one
 envelope:

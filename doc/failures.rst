@@ -58,3 +58,24 @@ Open
   arrive 661 to 681 ps after the envelope and falling edges 603 to 622 ps, so about 55 ps is a
   systematic rise-fall skew (threshold position, c2c edge mismatch of 17.9 ps) and about 20 ps a
   spread with run length. The skew is the part to cut before residual offset is added to it.
+
+Drawn core
+----------
+
+Base lines in every column loaded the input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first drawn array spread the main units over all 64 places and ran bp and bn as Metal3
+tracks the full height of every column, 0.5 µm from the colp and coln tracks. The extraction
+gave about 100 fF on each base (55 fF of it to colp or coln), against the 60 fF of the units
+that the input match was sized for, which would have moved the tank's resonance far below
+50 GHz. Fix: each phase keeps to two columns of its own half, beside a Metal5 spine of its own,
+and the main pair's centroid stays at the centre because B mirrors A. The bases now carry
+12.3 fF a side (extracted, this revision).
+
+Open
+~~~~
+- With the feed inductance that the drawn spines give (about 6 pH a side, in place of the
+  20 pH that ``naktu_input`` holds), the core bench gives 4.55 mV at slow against the row's
+  4.8 mV (hand runs on the extracted core, see Feed inductance in Drawn core). The coupling capacitor alone
+  reaches 4.79 mV at best, so the input match has to be retuned for the 12 fF of base wiring
+  before its feed inductance is lowered to the drawn value.
