@@ -29,6 +29,8 @@ Icn coln 0 dc 0 ac 0 180
 Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn colp coln naktu_afe
 Cdata data 0 20f
 
+.option reltol=1e-4 rshunt=1e12
+
 .control
 op
 let vdetp = v(detp)

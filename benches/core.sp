@@ -10,11 +10,11 @@ Vvh1 vh1 0 {vdd}
 
 * bias currents
 * idet is PTAT squared over rppd, as the bias makes it. It is 168 uA at 27 C, times (T/300.15 K)^2
-* and times 374.86 ohm (an R_L bar at tt, 27 C) over the same bar's resistance at the corner,
+* and times 439.47 ohm (an R_L bar at tt, 27 C) over the same bar's resistance at the corner,
 * which a 0.1 V source reads. itl1 is PTAT.
 Vrsense rsense 0 0.1
-Xrsense rsense 0 0 rppd w=2u l=2.63u
-Bidet vcc idet I = 168u * ((temper + 273.15) / 300.15)^2 * (-i(Vrsense)) * 374.86 / 0.1
+Xrsense rsense 0 0 rppd w=2u l=3.13u
+Bidet vcc idet I = 168u * ((temper + 273.15) / 300.15)^2 * (-i(Vrsense)) * 439.47 / 0.1
 Bitl1 vcc itl1 I = 50u * (temper + 273.15) / 300.15
 
 * carrier, 100 ohm differential source, on at ton

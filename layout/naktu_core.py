@@ -17,7 +17,8 @@ VIA_SIZE, PAD = 0.19, 0.4
 TRACK_WIDTH, BUS_WIDTH, LINE_WIDTH, SPINE_WIDTH = 0.3, 0.6, 0.4, 1.0
 
 # Array of 8 x 8 units inside a ring of edge units, top row first. R is the reference diode,
-# A and B the main pair on bp and bn, D the dummy, a and b stage 1 on detp and detn.
+# A and B the main pair on bp and bn, D the dummy, a and b stage 1 on detp and detn, and p and q
+# the units that neutralise stage 1's collector-base capacitance.
 # Each phase of the main pair keeps to two columns of its own half, beside its base spine, so
 # that the 50 GHz feed stays short and away from the other nets. B mirrors A, and the main
 # pair, the dummy, the reference and stage 1 each have their centroid at the centre.
@@ -25,13 +26,13 @@ PATTERN = [
     "DARDDRBD",
     "RAADDBBR",
     "DAARRBBD",
-    "RDababDR",
-    "RDbabaDR",
+    "RDpabqDR",
+    "RDqbapDR",
     "DAARRBBD",
     "RAADDBBR",
     "DARDDRBD",
 ]
-GROUP_SIZE = {"R": 16, "A": 10, "B": 10, "D": 20, "a": 4, "b": 4}
+GROUP_SIZE = {"R": 16, "A": 10, "B": 10, "D": 20, "a": 2, "b": 2, "p": 2, "q": 2}
 MIRROR = {"A": "B", "B": "A"}
 
 # collector, base and emitter nets of each kind of unit
@@ -42,6 +43,8 @@ NETS = {
     "D": ("coln", "idet", "vss"),
     "a": ("o1p", "detp", "e1"),
     "b": ("o1n", "detn", "e1"),
+    "p": ("o1n", "detp", "detp"),
+    "q": ("o1p", "detn", "detn"),
 }
 
 PITCH_X, PITCH_Y = 7.2, 7.6
@@ -181,7 +184,7 @@ def detector_unit(cell, kind, x, y):
 
 def stage_unit(cell, kind, x, y, lines):
     """Stage-1 unit: each terminal goes up to its Metal4 line across the centre block."""
-    side = 1 if kind == "a" else -1
+    side = 1 if kind in "ap" else -1
     collector, base, emitter = NETS[kind]
     collector_stub(cell, x, y, side * 0.4, side * 0.9)
     top = y + lines[collector]
@@ -193,12 +196,16 @@ def stage_unit(cell, kind, x, y, lines):
     vline(cell, 3, x + side * 0.9, min(bottom, y - STUB_Y) - 0.2, max(bottom, y - STUB_Y) + 0.2, PAD)
     via(cell, 3, x + side * 0.9, bottom)
 
+    if emitter == base:
+        # neutralising unit: the emitter is strapped to the base stub, so only the junctions count
+        rect(cell, METAL[2], x + side * 0.25, y - STUB_Y, x + side * 0.65, y - 0.6)
+        return {collector: x + side * 0.9, base: x + side * 0.9}
     stack(cell, 2, 4, x + side * 0.6, y + lines[emitter])
     return {collector: x + side * 0.9, base: x + side * 0.9, emitter: x + side * 0.6}
 
 
 # PCells from kit_cells.py: body length of each load, and the tail unit
-LOADS = {"rppd_w1_l2p63": 2.63, "rppd_w1_l3p61": 3.61}
+LOADS = {"rppd_w1_l3p13": 3.13, "rppd_w1_l3p61": 3.61}
 TAIL = "nmosHV_w4_l1"
 CONTACT = 0.28           # from a load's body to the centre of its contact row
 
@@ -210,7 +217,7 @@ def draw_array(top, npn):
     array_top = unit_y(0) + UNIT_TOP
     inner = range(1, GRID - 1)
     centre_rows = [row for row in inner if any(kind in "ab" for kind in PATTERN[row - 1])]
-    stage_columns = [c for c in inner if PATTERN[centre_rows[0] - 1][c - 1] in "ab"]
+    stage_columns = [c for c in inner if PATTERN[centre_rows[0] - 1][c - 1] in "abpq"]
     vss_left, vss_right = unit_x(0) - 4.4, unit_x(GRID - 1) + 4.4
 
     # units
@@ -224,7 +231,7 @@ def draw_array(top, npn):
             kind = None if edge else PATTERN[row - 1][column - 1]
             if kind is None:
                 tie_off(top, x, y)
-            elif kind in "ab":
+            elif kind in "abpq":
                 lines = STAGE_LINES[centre_rows.index(row)]
                 for net, at in stage_unit(top, kind, x, y, lines).items():
                     stage_ends.setdefault((row, net), []).append(at)
@@ -245,16 +252,32 @@ def draw_array(top, npn):
         vline(top, 5, x, spine_bottom - 0.2, spine_top + 0.2, SPINE_WIDTH)
         label(top, 5, net, x, (spine_bottom + spine_top) / 2)
 
-    # column tracks, each with a via on its bus above the array
+    # column tracks, each from its lowest stub up to a via on its bus above the array
+    # A track runs only where its column has a unit on that net, because every micron of colp
+    # adds to the cascode's emitter pole.
     buses = {"colp": array_top + 0.8, "idet": array_top + 1.8, "coln": array_top + 2.8}
-    track_top, track_bottom = array_top + 3.2, unit_y(GRID - 2) - STUB_Y - 0.3
+    track_top = array_top + 3.2
+    spans = {net: [] for net in TRACKS}
     for column in inner:
         for net, offset in TRACKS.items():
+            stubs = []
+            for row in inner:
+                kind = PATTERN[row - 1][column - 1]
+                if kind not in NETS or kind in "abpq":
+                    continue
+                collector, base, _ = NETS[kind]
+                if collector == net:
+                    stubs.append(unit_y(row) + STUB_Y)
+                if base == net:
+                    stubs.append(unit_y(row) - STUB_Y)
+            if not stubs:
+                continue
             x = unit_x(column) + offset
-            vline(top, 3, x, track_bottom, track_top, TRACK_WIDTH)
+            vline(top, 3, x, min(stubs) - 0.3, track_top, TRACK_WIDTH)
             via(top, 3, x, buses[net])
+            spans[net].append(x)
     for net, y in buses.items():
-        hline(top, 4, unit_x(1) - 3.0, unit_x(GRID - 2) + 3.0, y, BUS_WIDTH)
+        hline(top, 4, min(spans[net]) - 3.0, max(spans[net]) + 3.0, y, BUS_WIDTH)
         label(top, 4, net, centre_x, y)
 
     # stage-1 lines in the centre rows, with a via to each riser
@@ -303,22 +326,25 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
 
     # loads: R_L in two halves a side, interleaved p n n p, stage-1 loads outside them
     resistor_y = cascode_y + 5.6
-    loads = [(-5, "rppd_w1_l3p61", "o1"), (-3, "rppd_w1_l2p63", "detp"), (-1, "rppd_w1_l2p63", "detn"),
-             (1, "rppd_w1_l2p63", "detn"), (3, "rppd_w1_l2p63", "detp"), (5, "rppd_w1_l3p61", "o1")]
+    loads = [(-5, "rppd_w1_l3p61", "o1"), (-3, "rppd_w1_l3p13", "detp"), (-1, "rppd_w1_l3p13", "detn"),
+             (1, "rppd_w1_l3p13", "detn"), (3, "rppd_w1_l3p13", "detp"), (5, "rppd_w1_l3p61", "o1")]
+    # The stage-1 loads sit a little higher, so that the vh1 rail on their far ends clears vcc.
+    lift = {"rppd_w1_l3p13": 0.0, "rppd_w1_l3p61": 1.2}
     for offset, name, net in loads:
         x = centre_x + offset
-        top.add(gdstk.Reference(pcells[name], (x - 0.5, resistor_y)))
-        bottom = resistor_y - CONTACT
+        y = resistor_y + lift[name]
+        top.add(gdstk.Reference(pcells[name], (x - 0.5, y)))
+        bottom = y - CONTACT
         stack(top, 1, 3, x, bottom)
         vline(top, 3, x, lines[net] - 0.2, bottom + 0.2, PAD)
         via(top, 3, x, lines[net])
         if net in ends:
             ends[net].append(x)
-        via(top, 1, x, resistor_y + LOADS[name] + CONTACT)
+        via(top, 1, x, y + LOADS[name] + CONTACT)
 
     # supply rails on the loads' far ends, vcc strapped down to the cascode bases
-    vcc_y = resistor_y + LOADS["rppd_w1_l2p63"] + CONTACT
-    vh1_y = resistor_y + LOADS["rppd_w1_l3p61"] + CONTACT
+    vcc_y = resistor_y + LOADS["rppd_w1_l3p13"] + CONTACT
+    vh1_y = resistor_y + lift["rppd_w1_l3p61"] + LOADS["rppd_w1_l3p61"] + CONTACT
     hline(top, 2, strap_left, strap_right, vcc_y, 0.5)
     hline(top, 2, centre_x - 5.5, centre_x + 5.5, vh1_y, 0.5)
     label(top, 2, "vcc", centre_x, vcc_y)

@@ -77,24 +77,26 @@ XQcn1 detn vcc coln vss npn13G2 Nx=1 selft=0
 XQcn2 detn vcc coln vss npn13G2 Nx=1 selft=0
 
 * loads
-XRLp vcc detp vss rppd w=2u l=2.63u   ; 375 ohm, R_L*I_0 = 39 mV puts the 30 mV one level near 6 mV
-XRLn vcc detn vss rppd w=2u l=2.63u
-Xcwcp colp vss cparasitic c=8f   ; array collector wiring
-Xcwcn coln vss cparasitic c=8f
-Xcwdp detp vss cparasitic c=6f
-Xcwdn detn vss cparasitic c=6f
+XRLp vcc detp vss rppd w=2u l=3.13u   ; 439 ohm, R_L*I_0 = 46 mV puts the 30 mV one level near 6 mV
+XRLn vcc detn vss rppd w=2u l=3.13u
 
 * limiter stage 1, two units a side
-* Each unit's C_bc is multiplied by the stage gain onto the load node, so two units a side hold
-* the node's time constant; their offset (2.5 mV sigma at the input) is still trimmed by the DAC.
 XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 75 uA a unit
 XQs1a2 o1p detp e1 vss npn13G2 Nx=1
 XQs1b1 o1n detn e1 vss npn13G2 Nx=1
 XQs1b2 o1n detn e1 vss npn13G2 Nx=1
+
+* neutralisation
+* A unit from each load node to the opposite stage-1 output, emitter on its base, cancels the
+* gain-multiplied C_bc of the pair with the same junction at the same bias. They carry no
+* current, so they run without self-heating.
+XQn1 o1n detp detp vss npn13G2 Nx=1 selft=0
+XQn2 o1n detp detp vss npn13G2 Nx=1 selft=0
+XQn3 o1p detn detn vss npn13G2 Nx=1 selft=0
+XQn4 o1p detn detn vss npn13G2 Nx=1 selft=0
+
 XR1p vh1 o1p vss rppd w=1u l=3.61u   ; 1 kohm, 300 mV swing at 300 uA
 XR1n vh1 o1n vss rppd w=1u l=3.61u
-Xcw1p o1p vss cparasitic c=5f
-Xcw1n o1n vss cparasitic c=5f
 
 * stage-1 tail, mirrored from itl1
 XMt1ref itl1 itl1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 50 uA PTAT reference
