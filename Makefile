@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BUILD := build
 
-.PHONY: all build link link-halfstep crossings test pytest signoff pending envelope clean
+.PHONY: all build link link-halfstep crossings feed-sweep test pytest signoff pending envelope clean
 
 all: build
 
@@ -37,6 +37,21 @@ crossings: build
 	$(SIGNOFF) sim corners/crossings.toml bias dac c2c ac --corner $(CROSSED) --samples 0
 	$(SIGNOFF) sim corners/crossings.toml linkres --corner ss_hot,ff_cold \
 	  --at gbps=2.5 --at vin_mv=30 --at residual_mv=1.5,-1.5
+
+# the input network with the feed inductance of the base wiring at half and at one and a half
+# times its estimate: ac at three corners and the link at tt, each in a copy of the project
+FEED := 3p 9p
+feed-sweep: build
+	@for feed in $(FEED); do \
+	  copy=$(BUILD)/feed/$$feed; rm -rf $$copy; mkdir -p $$copy/build; \
+	  git ls-files -z | xargs -0 cp --parents -t $$copy; \
+	  cp -r $(BUILD)/cosim $(BUILD)/gds $$copy/build/; \
+	  sed -i -E "s/^(Lfeed[pn] \S+ \S+) 6p/\1 $$feed/" $$copy/spice/naktu_input.spice; \
+	  grep -q "^Lfeedp .* $$feed" $$copy/spice/naktu_input.spice || { echo "feed $$feed not set"; exit 1; }; \
+	  echo "== feed $$feed a side"; \
+	  (cd $$copy && $(SIGNOFF) sim signoff/naktu.toml ac --corner tt,slow,fast && \
+	   $(SIGNOFF) sim signoff/naktu.toml link --corner tt --at gbps=2.5 --at vin_mv=30) || exit 1; \
+	done
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

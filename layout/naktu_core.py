@@ -207,6 +207,7 @@ def stage_unit(cell, kind, x, y, lines):
 # PCells from kit_cells.py: body length of each load, and the tail unit
 LOADS = {"rppd_w1_l3p13": 3.13, "rppd_w1_l3p61": 3.61}
 TAIL = "nmosHV_w4_l1"
+TAIL_UNITS = 13          # the diode and twelve mirror units, 600 uA
 CONTACT = 0.28           # from a load's body to the centre of its contact row
 
 
@@ -324,10 +325,12 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
         via(top, 3, x + side * 0.9, line_y)
         ends["det" + phase].append(x + side * 0.9)
 
-    # loads: R_L in two halves a side, interleaved p n n p, stage-1 loads outside them
+    # loads: R_L in two halves a side, interleaved p n n p, stage-1 loads in two halves outside them
     resistor_y = cascode_y + 5.6
-    loads = [(-5, "rppd_w1_l3p61", "o1"), (-3, "rppd_w1_l3p13", "detp"), (-1, "rppd_w1_l3p13", "detn"),
-             (1, "rppd_w1_l3p13", "detn"), (3, "rppd_w1_l3p13", "detp"), (5, "rppd_w1_l3p61", "o1")]
+    loads = [(-7, "rppd_w1_l3p61", "o1"), (-5, "rppd_w1_l3p61", "o1"),
+             (-3, "rppd_w1_l3p13", "detp"), (-1, "rppd_w1_l3p13", "detn"),
+             (1, "rppd_w1_l3p13", "detn"), (3, "rppd_w1_l3p13", "detp"),
+             (5, "rppd_w1_l3p61", "o1"), (7, "rppd_w1_l3p61", "o1")]
     # The stage-1 loads sit a little higher, so that the vh1 rail on their far ends clears vcc.
     lift = {"rppd_w1_l3p13": 0.0, "rppd_w1_l3p61": 1.2}
     for offset, name, net in loads:
@@ -346,7 +349,7 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
     vcc_y = resistor_y + LOADS["rppd_w1_l3p13"] + CONTACT
     vh1_y = resistor_y + lift["rppd_w1_l3p61"] + LOADS["rppd_w1_l3p61"] + CONTACT
     hline(top, 2, strap_left, strap_right, vcc_y, 0.5)
-    hline(top, 2, centre_x - 5.5, centre_x + 5.5, vh1_y, 0.5)
+    hline(top, 2, centre_x - 7.5, centre_x + 7.5, vh1_y, 0.5)
     label(top, 2, "vcc", centre_x, vcc_y)
     label(top, 2, "vh1", centre_x, vh1_y)
     for x in (strap_left, strap_right):
@@ -363,21 +366,21 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
         via(top, 4, x, end)
         label(top, 5, net, x, end)
         if net.startswith("o1"):
-            load = centre_x + (-5 if net == "o1p" else 5)
-            hline(top, 4, min(x, load) - 0.3, max(x, load) + 0.3, end, LINE_WIDTH)
+            near, far = (centre_x - 5, centre_x - 7) if net == "o1p" else (centre_x + 5, centre_x + 7)
+            hline(top, 4, min(x, near, far) - 0.3, max(x, near, far) + 0.3, end, LINE_WIDTH)
 
 
 def draw_tail(top, pcells, centre_rows):
-    """Six mirror units either side of the diode, sources on a tapped vss rail, and the vss straps."""
+    """Mirror units either side of the diode, sources on a tapped vss rail, and the vss straps."""
     centre_x = unit_x(GRID - 1) / 2
     tail_y = unit_y(GRID - 1) + UNIT_BOTTOM - 6.5
-    tail = [centre_x - 0.84 + (i - 3) * 2.6 for i in range(7)]
+    tail = [centre_x - 0.84 + (i - TAIL_UNITS // 2) * 2.6 for i in range(TAIL_UNITS)]
     for i, x in enumerate(tail):
         top.add(gdstk.Reference(pcells[TAIL], (x, tail_y)))
         rect(top, GATPOLY, x + 0.34, tail_y + 4.18, x + 1.34, tail_y + 4.7)
         rect(top, CONT, x + 0.76, tail_y + 4.42, x + 0.92, tail_y + 4.58)
         rect(top, METAL[1], x + 0.07, tail_y - 0.9, x + 0.23, tail_y)
-        if i == 3:
+        if i == TAIL_UNITS // 2:
             rect(top, METAL[1], x + 1.45, tail_y + 4.0, x + 1.61, tail_y + 4.5)
         else:
             stack(top, 1, 3, x + 1.53, tail_y + 2.0)

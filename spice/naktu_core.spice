@@ -81,7 +81,7 @@ XRLp vcc detp vss rppd w=2u l=3.13u   ; 439 ohm, R_L*I_0 = 46 mV puts the 30 mV 
 XRLn vcc detn vss rppd w=2u l=3.13u
 
 * limiter stage 1, two units a side
-XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 75 uA a unit
+XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 150 uA a unit
 XQs1a2 o1p detp e1 vss npn13G2 Nx=1
 XQs1b1 o1n detn e1 vss npn13G2 Nx=1
 XQs1b2 o1n detn e1 vss npn13G2 Nx=1
@@ -95,10 +95,10 @@ XQn2 o1n detp detp vss npn13G2 Nx=1 selft=0
 XQn3 o1p detn detn vss npn13G2 Nx=1 selft=0
 XQn4 o1p detn detn vss npn13G2 Nx=1 selft=0
 
-XR1p vh1 o1p vss rppd w=1u l=3.61u   ; 1 kohm, 300 mV swing at 300 uA
-XR1n vh1 o1n vss rppd w=1u l=3.61u
+XR1p vh1 o1p vss rppd w=2u l=3.61u   ; 500 ohm, 300 mV swing at 600 uA
+XR1n vh1 o1n vss rppd w=2u l=3.61u
 
 * stage-1 tail, mirrored from itl1
 XMt1ref itl1 itl1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 50 uA PTAT reference
-XMt1 e1 itl1 vss vss sg13_hv_nmos w=4u l=1u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 300 uA, V_DS 0.38 V left at slow
+XMt1 e1 itl1 vss vss sg13_hv_nmos w=4u l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 600 uA
 .ends naktu_core
