@@ -60,5 +60,13 @@ meas ac f3db when z = $&z_dc*0.7071 fall=1
 let tau_eff_ps = 1e12 / (2 * pi * f3db)
 let rload_ohm = z_dc
 print z_dc rload_ohm tau_eff_ps
+
+* the same current through the limiter: its gain and the chain's time constant up to o3
+let o3 = mag(v(xafe.o3p) - v(xafe.o3n))
+let o3_dc = o3[0]
+meas ac f3db_o3 when o3 = $&o3_dc*0.7071 fall=1
+let limiter_gain = o3_dc / z_dc
+let tau_chain_ps = 1e12 / (2 * pi * f3db_o3)
+print limiter_gain tau_chain_ps
 .endc
 .end

@@ -205,7 +205,7 @@ def stage_unit(cell, kind, x, y, lines):
 
 
 # PCells from kit_cells.py: body length of each load, and the tail unit
-LOADS = {"rppd_w1_l3p13": 3.13, "rppd_w1_l3p61": 3.61}
+LOADS = {"rppd_w1_l3p13": 3.13, "rppd_w1_l4p9": 4.9}
 TAIL = "nmosHV_w4_l1"
 TAIL_UNITS = 13          # the diode and twelve mirror units, 600 uA
 CONTACT = 0.28           # from a load's body to the centre of its contact row
@@ -327,12 +327,12 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
 
     # loads: R_L in two halves a side, interleaved p n n p, stage-1 loads in two halves outside them
     resistor_y = cascode_y + 5.6
-    loads = [(-7, "rppd_w1_l3p61", "o1"), (-5, "rppd_w1_l3p61", "o1"),
+    loads = [(-7, "rppd_w1_l4p9", "o1"), (-5, "rppd_w1_l4p9", "o1"),
              (-3, "rppd_w1_l3p13", "detp"), (-1, "rppd_w1_l3p13", "detn"),
              (1, "rppd_w1_l3p13", "detn"), (3, "rppd_w1_l3p13", "detp"),
-             (5, "rppd_w1_l3p61", "o1"), (7, "rppd_w1_l3p61", "o1")]
+             (5, "rppd_w1_l4p9", "o1"), (7, "rppd_w1_l4p9", "o1")]
     # The stage-1 loads sit a little higher, so that the vh1 rail on their far ends clears vcc.
-    lift = {"rppd_w1_l3p13": 0.0, "rppd_w1_l3p61": 1.2}
+    lift = {"rppd_w1_l3p13": 0.0, "rppd_w1_l4p9": 1.2}
     for offset, name, net in loads:
         x = centre_x + offset
         y = resistor_y + lift[name]
@@ -347,7 +347,7 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
 
     # supply rails on the loads' far ends, vcc strapped down to the cascode bases
     vcc_y = resistor_y + LOADS["rppd_w1_l3p13"] + CONTACT
-    vh1_y = resistor_y + lift["rppd_w1_l3p61"] + LOADS["rppd_w1_l3p61"] + CONTACT
+    vh1_y = resistor_y + lift["rppd_w1_l4p9"] + LOADS["rppd_w1_l4p9"] + CONTACT
     hline(top, 2, strap_left, strap_right, vcc_y, 0.5)
     hline(top, 2, centre_x - 7.5, centre_x + 7.5, vh1_y, 0.5)
     label(top, 2, "vcc", centre_x, vcc_y)

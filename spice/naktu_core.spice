@@ -95,8 +95,8 @@ XQn2 o1n detp detp vss npn13G2 Nx=1 selft=0
 XQn3 o1p detn detn vss npn13G2 Nx=1 selft=0
 XQn4 o1p detn detn vss npn13G2 Nx=1 selft=0
 
-XR1p vh1 o1p vss rppd w=2u l=3.61u   ; 500 ohm, 300 mV swing at 600 uA
-XR1n vh1 o1n vss rppd w=2u l=3.61u
+XR1p vh1 o1p vss rppd w=2u l=4.9u   ; 667 ohm, gain near 6 at 600 uA
+XR1n vh1 o1n vss rppd w=2u l=4.9u
 
 * stage-1 tail, mirrored from itl1
 XMt1ref itl1 itl1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 50 uA PTAT reference
