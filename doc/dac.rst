@@ -1,99 +1,126 @@
 Trim DAC
 ========
 
-The trim DAC (``spice/naktu_dac.spice``) nulls the detector offset. It sinks a
-code-dependent current from the two detector loads, so that code ``c`` gives
-``x = V(detn) - V(detp) = (c - 32) * 0.75 mV``. A higher code sinks more from
-detp and looks more like carrier.
+The trim DAC (``spice/naktu_dac.spice``) nulls the detector offset. It sinks a code-dependent
+current from the cascode emitters of the detector loads, colp and coln, so that code ``c`` gives
+``x = V(detn) - V(detp) = (c - 32) * 0.75 mV``. A higher code sinks more through the detp side
+and looks more like carrier. The cascode carries the DAC current up to the load, so the step is
+R_L I_unit times the cascode's α, and a unit moved from one side to the other counts twice. colp
+and coln sit one V_BE under vcc (0.60 V at slow, 0.71 V at tt, 0.84 V at fast) and are low
+impedance, so the DAC's drain capacitance stays off the load node.
 
 Design
 ------
 
-Every current comes from one unit sink, an sg13_hv nMOS (w=0.4u l=4u) at
-about 1.05 uA (one 0.75 mV step on the 360 ohm loads), mirrored from the 10 uA ``idac`` into a diode-connected
-reference of eight fingers. There are 65 unit instances:
+Every current is a multiple of one unit sink, an sg13_hv nMOS of 0.8 µm by 4 µm at about 1 µA,
+mirrored from the bias block's flat current idac (22 µA at tt). The reference is 22 units behind
+a replica of the switches, so that it sees the same drain voltage as the sinks at every corner.
+Without the replica the reference sat at its own V_GS (0.95 V) against 0.3 V on the sinks, and
+the step came out 10% lower at slow than at fast, against 6.5% with it. There are 65 units:
 
-* seven thermometer segments of eight units for t5..t3,
-* binary cells of four, two and one unit for t2..t0,
-* one permanent unit on detn, which balances code 32,
-* one search unit, steered to detn while ``search`` is high and to vcc
-  otherwise, so that the search rounds instead of truncating.
+* seven thermometer segments of eight units for t5, t4 and t3,
+* binary groups of four, two and one unit for t2, t1 and t0,
+* one permanent unit on coln, which balances code 32,
+* one search unit, steered onto coln while ``search`` is high and into vcc otherwise, so that the
+  search rounds instead of truncating.
 
-Each unit is its own instance, because copies made with ``m`` share one
-mismatch draw in this PDK. With the kit's hv mismatch (7 mV um for the
-threshold, gm/I near 4) a unit has sigma of about 2.3%. The 31-to-32 step
-compares segment 4 against the seven binary units, 15 units in all, so its
-sigma is about 9% of a step (0.07 mV) and 3 sigma stays near 0.2 mV. A plain
-binary DAC would need units four times larger for the same carry error, and
-the reference gate would then take too long to charge at wake (10 uA into
-the gate capacitance of all units).
+Each group that always switches together is one device with ``m``. The kit scales the threshold
+and mobility mismatch of a MOS device with m W L, so a group keeps the spread of its units while
+it costs the simulator one device, and the layout keeps the units. A hand run of 30 mismatch
+samples at tt gave 2.5% (1σ) for one unit and 0.93% for an ``m=8`` group, which is 2.5% over √8
+within the sampling error. The 31-to-32 step compares segment 4 against the seven binary units,
+15 units in all, so its spread is √15 times 2.5% of a unit, 0.072 mV (1σ). The first size, 0.6 µm
+by 3 µm, had 3.45% a unit and reached 0.27 mV in 40 samples against the 0.3 mV row.
 
-The steering switches are sg13_hv pMOS with their sources on detp and detn.
-A gate at vss turns a switch fully on (vsg of 1.3 V at slow), and a gate at
-vddl leaves vsg at 0.17 to 0.31 V, which is below the hv threshold at every
-corner. An nMOS switch with its gate at vddl would leave the sinks less than
-0.3 V at slow, because the hv nMOS threshold is close to 0.9 V when cold.
-Every switch is built from 0.15u/0.45u fingers, one finger for each unit of
-its cell, so every sink sees the same drain voltage (about 1.34 V at slow in the bench) and
-channel-length modulation adds no step error. A 0.15u finger at slow carries
-one unit with a 0.1 V drop, and two units would push it into saturation.
+The steering switches are sg13_hv nMOS with their gates on vddl levels, a code bit on the colp
+side and its complement on the coln side. They run saturated, as cascodes, so each sink drain
+sits at vddl less a switch V_GS (0.30 V at slow, 0.41 V at tt, 0.52 V at fast) and its
+capacitance stays behind the switch. Every switch has 0.5 µm of width for each unit of current,
+so all sinks see nearly the same drain voltage. The thermometer needs no decoder. Segment k is on
+colp while the top bits count at least k, and each side of a segment is a small series and
+parallel network of switches driven directly by t5, t4, t3 and their complements (segment 6, for
+example, has t5 and t4 in series to colp, and t5b and t4b in parallel to coln). Seven sg13_lv
+inverters on vddl give the complements.
 
-The decoder and switch drivers are small sg13_lv gates on vddl. The
-permanent unit has an always-on finger of its own so that its drain sits at
-the same voltage as the switched units.
+The DAC holds 70 MOS devices: the reference and its replica switch, 12 sink groups, 34
+thermometer switches, 6 binary switches, 2 search switches and 7 inverters.
 
 Ports
 -----
 
-=========  =========  ==========================================
-Port       Level      Function
-=========  =========  ==========================================
-vcc        supply     analog supply, switch wells, search dump
-vddl       supply     decoder and drivers
-vss        supply     ground
-detp       vcc - 0.1  detector load, sinks c units
-detn       vcc - 0.1  detector load, sinks 63 - c + 1 (+1 with search)
-idac       diode      10 uA from the bias block, zero in power-down
-t0..t5     vddl       code, t5 is the MSB
-search     vddl       adds one unit on detn while high
-=========  =========  ==========================================
+=========  ===========  ==================================================
+Port       Level        Function
+=========  ===========  ==================================================
+vcc        supply       dump of the search unit while search is low
+vddl       supply       switch gates and inverters
+vss        supply       ground
+colp       vcc − V_BE   detp cascode emitter, sinks c units
+coln       vcc − V_BE   detn cascode emitter, sinks 64 − c units (65 − c while searching)
+idac       diode        22 µA from the bias block, zero in power-down
+t0..t5     vddl         code, t5 is the MSB
+search     vddl         adds one unit on coln while high
+=========  ===========  ==================================================
 
 Bench and results
 -----------------
 
-``benches/dac.sp`` loads the DAC with the detector's own loads, ``rppd w=2u l=2.52u`` (360 ohm
-at tt) from vcc to detp and detn. The 10 uA reference is a bench current source. The bench sets
-all 64 codes with ``alter`` and ``op``, first with search low and then high, and then runs an .ac
-at 1 GHz at code 32 for the capacitance that the DAC adds to each node. The power-down figure is
-an operating point with idac at zero.
+``benches/dac.sp`` loads the DAC as the core does: rppd loads of 375 ohm (2 µm by 2.63 µm) from
+vcc to detp and detn, two cascode units a side with their bases on vcc, and a detector at rest
+that draws 2 I_0 from colp and coln. The detector is the core's 16-unit reference diode and
+twenty units a side with their bases on idet, held as one device each and without mismatch, so
+2 I_0 goes as T^2/R like the core's own. idet and idac come from the bias block itself, so the
+step figure includes the flat current's tracking of the load resistor.
 
-The figures below are schematic runs from ``signoff run signoff/naktu.toml`` in the CI run of
-2026-12-20 (steps and carry errors) and from ``signoff sim`` of the dac bench at each corner
-(capacitance and power-down) on the same netlist.
+The bench is a transient from zero, because the operating point of bias and DAC together failed
+often and some dc sweep points fell back to slow gmin stepping. The supplies ramp up, en rises
+at 20 ns, and the code is 32 from 100 to 120 ns. In that window each pin is raised by 10 mV for
+2 ns, and the charge it takes over 1 ns, less its steady current, gives its capacitance. search
+is high from 112 to 116 ns for the half step. From 120 ns the code moves by one every 10 ns, the
+search clock's period, up to 63, round through 0 to 31 and back to 32, so that every step is read
+between two neighbouring slots. Each code is the mean of x over the last 0.5 ns of its slot. A
+second run from zero with en held low gives the power-down current, the mean current the DAC
+draws from vddl, colp and coln 250 to 300 ns after the supplies came up.
 
-=============================  =====  =====  =====  ==============================
-Figure                         tt     slow   fast   20 seeds each at slow and fast
-=============================  =====  =====  =====  ==============================
-Mean step (mV)                 0.761  0.850  0.669
-31-to-32 carry error (mV)      0.000  0.000  0.000  at most 0.157
-Capacitance on detn (fF)       36.1   36.9   37.8
-Power-down current (nA)        0.56   0.03   36.0
-=============================  =====  =====  =====  ==============================
+The figures below come from ``signoff sim`` of the dac bench at each corner on the schematic,
+with the 20 mismatch samples at slow and at fast that the dac_carry_error_mismatch row asks for.
 
-The step follows the load resistor, because idac comes from iref and does not track rppd, so the
-resistor corners alone move it by about 11% either way and the dac_step row (0.675 to 0.825 mV) is
-missed at slow and fast. An idac that follows rppd is the fix.
+=============================  =====  =====  =====  ==================================
+Figure (dac.sp)                tt     slow   fast   20 samples each at slow and fast
+=============================  =====  =====  =====  ==================================
+Mean step (mV)                 0.746  0.712  0.762  0.655 to 0.848 (σ 3.9% and 5.3%)
+31-to-32 carry error (mV)      0.036  0.060  0.032  at most 0.212 (slow) and 0.167 (fast)
+Largest step error (mV)        0.036  0.060  0.032  at most 0.222
+Span, codes 0 to 63 (mV)       47.0   44.9   48.0
+Half step at code 32 (mV)      0.377  0.359  0.386
+x at code 32 (mV)              0.021  0.027  0.022  −2.0 to 3.1
+Capacitance on colp (fF)       23.2   24.2   21.6
+Capacitance on coln (fF)       27.4   28.0   27.0
+Power-down current (nA)        12.5   11.7   18.8
+=============================  =====  =====  =====  ==================================
 
-The node capacitance is well above the 15 fF that was aimed at. The switches
-must stay in triode to keep the sink drain voltage, and in triode every cell
-that is steered to a node shows its own common node (switch channel and
-junctions, eight sink drains) at that node. At code 63 all seven segments sit
-on detp, so that node takes more (not measured). A cascode under each switch
-would hide the sink drains.
+The steps track the load resistor through the bias block's flat current. They span 0.712 to
+0.762 mV over the corners, inside the dac_step row (0.675 to 0.825 mV), and the step at slow is
+the lowest because idac R_L is 4% under tt there. The spread over mismatch samples is mostly the
+bias block's idac (see its notes), since the DAC's own 22-unit reference adds about 0.5%.
+
+The nominal step errors are not mismatch. The sinks' switching kicks the idac line, which then
+recovers over a few nanoseconds, and 10 ns after a code change x is still a few hundredths of a
+millivolt from its final value. The search clock gives the comparator the same 10 ns. The spread
+of x at code 32 over the samples is mostly that of the two load resistors, which keep their
+mismatch in the bench.
+
+The capacitance is that of the switch drains on each node. The sink drains stay behind the
+saturated switches, so the figure no longer grows with every cell steered to a node, as it did
+when the first cut's pMOS switches sat in triode on detp and detn (36 fF).
+
+The power-down current is what the DAC draws 250 to 300 ns after powering up with en low. colp
+and coln float in power-down, so the figure still includes a little of their drift, and it is an
+upper bound on the static leakage.
 
 Planted fault
 -------------
 
-``tests/faults/dac_short_segment.patch`` removes one unit of segment 4. The
-31-to-32 step then loses a whole unit, which the dac_carry_error row (0.3 mV)
-catches; the faults check of ``signoff run`` plants it in a copy.
+``tests/faults/dac_short_segment.patch`` builds segment 4 from seven units in place of eight. The
+31-to-32 step then loses one unit, about 0.75 mV, which the dac_carry_error row (0.3 mV) catches
+at every corner. The faults check of ``signoff run`` plants it in a copy, and there the row read
+0.64 to 0.72 mV at the three corners.

@@ -42,12 +42,60 @@ the detector loads through their bases. ngspice crawled through this in steps of
 headers follow en. The c2c input pair is sg13_hv, so the stress the plan guarded against cannot
 occur, and run still releases the c2c clamp.
 
+Bias and trim DAC
+-----------------
+
+PTAT copies off by 5% over process and supply
+  The po line, two mirrors away from the core, gave PTAT currents about 5.5% low at slow and 5%
+  high at fast (I R_L / T against tt), while the core's own ΔV_BE moved 0.4%, because the pMOS
+  copies sit at other drain voltages than their diodes. The first translinear cell, fed from po,
+  gave idet R_L (T0/T)^2 5% low at slow and 7.7% high at fast. Fix: xq_sense takes its current
+  from pg, beside M1, and xq1 is the core's own diode, so the translinear inputs skip the relay.
+  The flat cell still feeds from po, where its error partly cancels. idet R_L (T0/T)^2 now stays
+  within −1.6% and +3.8% of tt at slow and fast.
+
+A follower for V_BE/R does not fit under 1.43 V when cold
+  2 V_BE or V_BE plus an hv V_GS is 1.48 to 1.6 V at slow, so neither a stacked translinear loop
+  nor a V_BE/R cell with a follower fits. Fix: the resistor current is taken by difference (see
+  the bias block's notes) and the translinear loop alternates, with a triode nMOS at its shared
+  emitter held by the sense transistor's collector.
+
+The vbe diode starved when cold
+  With 1.2 V_BE/R of PTAT feed at 27 C, the diode of the flat cell nearly starved at −20 C (tt).
+  Its V_BE fell instead of rising and idac came out 8% low when cold. Fix: 1.4 V_BE/R of feed,
+  which leaves 0.8 µA in the diode at slow and −20 C. The price is a larger subtracted current
+  when hot, which brings more of the npn area mismatch into idac.
+
+DAC step 10% lower at slow than at fast
+  The DAC reference diode sat at its own V_GS (0.95 V at slow) while the sinks sat at 0.3 V under
+  their cascode switches. Fix: a replica switch under the reference, which took the spread from 10%
+  to 6.5%, the rest being the flat current's.
+
+DAC carry error near its row over mismatch
+  With 0.6 µm by 3 µm units (3.45% a unit) the 31-to-32 step error reached 0.27 mV in 40 mismatch
+  samples at slow and fast, against the 0.3 mV row. Fix: 0.8 µm by 4 µm units at the same W/L and
+  headroom (2.5% a unit). The larger gate line slowed idac's settling at slow from 31 to 37 ns.
+
+DAC sinks leaked 0.4 µA after en fell
+  The idac line decays through the reference diode in subthreshold, and the 65 sinks followed it,
+  still 0.4 µA 130 to 180 ns after en fell (DAC bench at tt). Fix: an nMOS pull-down on idac in
+  the bias block, off while en is high.
+
+Operating points of bias and DAC together
+  In the DAC bench the operating point needed gmin stepping (4 s at tt), many dc sweep points at
+  segment changes fell back to it, and the operating point in power-down failed. A bias run with
+  mismatch (seed 1 at tt) also failed its power-down operating point. Fix: both benches start
+  from zero with the supplies ramping and en low (uic), and the DAC bench walks its codes in a
+  transient.
+
+.meas lines ran the transient twice
+  In batch mode ngspice runs the netlist's analyses again after a control section when the deck
+  has .meas lines. Fix: the DAC bench measures in the control section.
+
 Open
 ----
-- The DAC adds about 37 fF to each detector node, against 15 fF planned, because every switch
-  must stay in triode to hold its sink's drain voltage.
-- The DAC step comes from iref and does not track rppd, so the resistor corners alone move it
-  about 10%. The step row fails at slow over mismatch. An idac that tracks rppd is the fix.
+- The DAC still sits on detp and detn in naktu_afe until its instance there moves to colp and
+  coln.
 - The c2c's largest thin-oxide voltage at fast is 1.34 V, from 50 to 80 mV of undershoot below vss
   on two internal nodes for a few picoseconds.
 - With the headers following en, the c2c clamp (run low) pulls its gate nodes toward vss through

@@ -1,4 +1,4 @@
-* naktu_bias: PTAT and reference currents, enable level shift, header drive and bias_ok
+* naktu_bias: PTAT, PTAT-squared and flat currents, enable level shift, header drive and bias_ok
 
 .subckt naktu_bias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok
 
@@ -17,16 +17,8 @@ xbuf_enh_n enh enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * header drive, low while en is high
 * The headers follow en, not run: with the tails up and the headers off, stage 1 would draw its
 * tail current through the detector loads, and the c2c's hv input pair needs no protection.
-xinv_hdr_p hdr_off en vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xinv_hdr_n hdr_off en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinv_hdr2_p hdr_on hdr_off vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xinv_hdr2_n hdr_on hdr_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xls_hdr_n1 ls_hdr1 hdr_on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xls_hdr_n2 ls_hdr2 hdr_off vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xls_hdr_p1 ls_hdr1 ls_hdr2 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xls_hdr_p2 ls_hdr2 ls_hdr1 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhdr_p hdrb ls_hdr2 vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; drives the three limiter headers
-xhdr_n hdrb ls_hdr2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhdr_p hdrb enh vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; drives the three limiter headers
+xhdr_n hdrb enh vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc_hdrb hdrb vss cparasitic c=10f
 
 * PTAT core, 16 units at 4 I against 32 units at I, so dVBE = VT ln 8
@@ -112,28 +104,91 @@ xoff_nd nd enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 xoff_po po enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc_po po vss cparasitic c=10f
 
-* po slew aid: the relay alone would take 20 ns to pull the 1.5 pF line down from vcc
-xpo_det pod po vcc vcc sg13_hv_pmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u   ; 1/8 of the po diode
-xpo_weak pod vcc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpo_reset pod enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo_nor_p1 po_mid enb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpo_nor_p2 po_kick pod po_mid vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpo_nor_n1 po_kick pod vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo_nor_n2 po_kick enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo_kick po po_kick vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * PTAT outputs
-xp_idet idet_m po vcc vcc sg13_hv_pmos w=208u l=0.5u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u   ; 4 x po diode, 168 uA
 xp_itl1 itl1_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
 xp_itl itl_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
 
-* reference mirrors from iref
+* flat current, V_BE/R plus dV_BE/R over rppd
+* A V_BE across a resistor needs a follower that does not fit under 1.43 V when cold, so the
+* resistor current is taken by difference. vbe gets a PTAT current, and a copy of what its own
+* diode keeps is subtracted from a larger PTAT current at the flat and idac nodes.
+xp_vbe vbe po vcc vcc sg13_hv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u   ; 21 uA, 1.4 V_BE/R at 27 C so the diode keeps current when cold
+xq_vbe1 vbe vbe vss vss npn13G2 Nx=1
+xq_vbe2 vbe vbe vss vss npn13G2 Nx=1
+xq_vbe3 vbe vbe vss vss npn13G2 Nx=1
+xq_vbe4 vbe vbe vss vss npn13G2 Nx=1
+xr_vbe vbe vss vss rppd w=0.5u l=86u b=0   ; 15 uA of V_BE/R at 27 C
+xp_flat flat po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u   ; the PTAT share is set by its excess over xp_vbe
+xq_sub1 flat vbe vss vss npn13G2 Nx=1   ; copies of the vbe diode, as many units
+xq_sub2 flat vbe vss vss npn13G2 Nx=1
+xq_sub3 flat vbe vss vss npn13G2 Nx=1
+xq_sub4 flat vbe vss vss npn13G2 Nx=1
+xq_flat1 flat flat vss vss npn13G2 Nx=1   ; 22 uA at every temperature, 2.8 uA a unit
+xq_flat2 flat flat vss vss npn13G2 Nx=1
+xq_flat3 flat flat vss vss npn13G2 Nx=1
+xq_flat4 flat flat vss vss npn13G2 Nx=1
+xq_flat5 flat flat vss vss npn13G2 Nx=1
+xq_flat6 flat flat vss vss npn13G2 Nx=1
+xq_flat7 flat flat vss vss npn13G2 Nx=1
+xq_flat8 flat flat vss vss npn13G2 Nx=1
+xp_idac idac_m po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u
+xq_dac1 idac_m vbe vss vss npn13G2 Nx=1
+xq_dac2 idac_m vbe vss vss npn13G2 Nx=1
+xq_dac3 idac_m vbe vss vss npn13G2 Nx=1
+xq_dac4 idac_m vbe vss vss npn13G2 Nx=1
+xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the DAC's sinks would otherwise leak while their gate line decays
+
+* translinear cell, idet = I_ptat^2 / I_flat
+* The loop xq_flat, xq_sense, xq_det, xq1 sets J_flat J_det = J_sense J_q1, and xq1 is the core's
+* own diode at 4 I_ptat. xn_emit holds xq_sense at its PTAT collector current, in triode with emit
+* at V_T ln 4 (30 to 43 mV), because a stacked loop would need two V_BE under 1.43 V.
+xp_sense sense pg vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one M1 finger, 10.5 uA PTAT
+xq_sense1 sense flat emit vss npn13G2 Nx=1   ; 0.66 uA a unit, a quarter of the flat density
+xq_sense2 sense flat emit vss npn13G2 Nx=1
+xq_sense3 sense flat emit vss npn13G2 Nx=1
+xq_sense4 sense flat emit vss npn13G2 Nx=1
+xq_sense5 sense flat emit vss npn13G2 Nx=1
+xq_sense6 sense flat emit vss npn13G2 Nx=1
+xq_sense7 sense flat emit vss npn13G2 Nx=1
+xq_sense8 sense flat emit vss npn13G2 Nx=1
+xq_sense9 sense flat emit vss npn13G2 Nx=1
+xq_sense10 sense flat emit vss npn13G2 Nx=1
+xq_sense11 sense flat emit vss npn13G2 Nx=1
+xq_sense12 sense flat emit vss npn13G2 Nx=1
+xq_sense13 sense flat emit vss npn13G2 Nx=1
+xq_sense14 sense flat emit vss npn13G2 Nx=1
+xq_sense15 sense flat emit vss npn13G2 Nx=1
+xq_sense16 sense flat emit vss npn13G2 Nx=1
+xn_emit emit sense vss vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; wide, so xp_sense keeps 0.5 V of VDS at slow
+xoff_sense sense enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_sense sense vss cparasitic c=5f
+xq_det1 pdet vb emit vss npn13G2 Nx=1   ; a quarter of the xq1 density, 20 uA
+xq_det2 pdet vb emit vss npn13G2 Nx=1
+xq_det3 pdet vb emit vss npn13G2 Nx=1
+xq_det4 pdet vb emit vss npn13G2 Nx=1
+xq_det5 pdet vb emit vss npn13G2 Nx=1
+xq_det6 pdet vb emit vss npn13G2 Nx=1
+xq_det7 pdet vb emit vss npn13G2 Nx=1
+xq_det8 pdet vb emit vss npn13G2 Nx=1
+xq_det9 pdet vb emit vss npn13G2 Nx=1
+xq_det10 pdet vb emit vss npn13G2 Nx=1
+xq_det11 pdet vb emit vss npn13G2 Nx=1
+xq_det12 pdet vb emit vss npn13G2 Nx=1
+xq_det13 pdet vb emit vss npn13G2 Nx=1
+xq_det14 pdet vb emit vss npn13G2 Nx=1
+xq_det15 pdet vb emit vss npn13G2 Nx=1
+xq_det16 pdet vb emit vss npn13G2 Nx=1
+xpdet pdet pdet vcc vcc sg13_hv_pmos w=12.5u l=0.5u as=4.25p ad=4.25p ps=25.68u pd=25.68u
+xp_idet idet_m pdet vcc vcc sg13_hv_pmos w=104u l=0.5u ng=8 as=23.66p ad=19.76p ps=133.64u pd=107.04u   ; 8.3 x pdet, 168 uA
+xoff_pdet pdet enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc_pdet pdet vss cparasitic c=5f
+
+* reference mirror from iref, for ic2c and bias_ok
 xref iref iref vss vss sg13_hv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; stays on in power-down so the pin sits low
 xna pr_sw iref vss vss sg13_hv_nmos w=2.1u l=1u as=0.714p ad=0.714p ps=4.88u pd=4.88u   ; 5% over 1/5, for the lower VDS of the pr side
 xna_sw pr enh pr_sw vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpr pr pr vcc vcc sg13_hv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u   ; 10 uA at 0.25 V overdrive
 xoff_pr pr enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_idac idac_m pr vcc vcc sg13_hv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xp_ic2c ic2c_m pr vcc vcc sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xc_pr pr vss cparasitic c=5f
 
@@ -165,5 +220,7 @@ xc_itl1 itl1 vss cparasitic c=10f
 xc_itl itl vss cparasitic c=10f
 xc_idac idac vss cparasitic c=10f
 xc_ic2c ic2c vss cparasitic c=10f
+xc_flat flat vss cparasitic c=5f
+xc_vbe vbe vss cparasitic c=5f
 
 .ends naktu_bias
