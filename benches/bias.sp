@@ -60,7 +60,7 @@ xhdr hdrb vss cparasitic c=100f
 
 * rppd with the detector loads' geometry, 50 mV across, for R_L, and the run's temperature in kelvin
 vrl rl_top 0 50m
-xrl rl_top rl_bot vss rppd w=2u l=2.63u
+xrl rl_top rl_bot vss rppd w=2u l=3.13u
 vrlm rl_bot 0 0
 btemp kelvin 0 v = temper + 273.15
 

@@ -5,12 +5,12 @@ Xbias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok naktu_bias
 Xinput inp inn bp bn idet vss naktu_input
 Xcore vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n naktu_core
 Xlim vcc vss o1p o1n itl hdrb vh1 o3p o3n naktu_lim
-Xdac vcc vddl vss detp detn idac t0 t1 t2 t3 t4 t5 search naktu_dac
+Xdac vcc vddl vss colp coln idac t0 t1 t2 t3 t4 t5 search naktu_dac
 Xc2c vcc vddl vss o3p o3n ic2c run data naktu_c2c
 
 * wire loads between blocks
-Xwdetp detp vss cparasitic c=6f   ; DAC outputs to the array
-Xwdetn detn vss cparasitic c=6f
+Xwcolp colp vss cparasitic c=6f   ; DAC outputs to the array
+Xwcoln coln vss cparasitic c=6f
 Xwhdrb hdrb vss cparasitic c=20f   ; header gates along the limiter
 Xwidet idet vss cparasitic c=10f
 Xwitl1 itl1 vss cparasitic c=10f

@@ -22,55 +22,57 @@ xhdr_n hdrb enh vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=
 xc_hdrb hdrb vss cparasitic c=10f
 
 * PTAT core, 16 units at 4 I against 32 units at I, so dVBE = VT ln 8
-xq1_1 vb vb vss vss npn13G2 Nx=1
-xq1_2 vb vb vss vss npn13G2 Nx=1
-xq1_3 vb vb vss vss npn13G2 Nx=1
-xq1_4 vb vb vss vss npn13G2 Nx=1
-xq1_5 vb vb vss vss npn13G2 Nx=1
-xq1_6 vb vb vss vss npn13G2 Nx=1
-xq1_7 vb vb vss vss npn13G2 Nx=1
-xq1_8 vb vb vss vss npn13G2 Nx=1
-xq1_9 vb vb vss vss npn13G2 Nx=1
-xq1_10 vb vb vss vss npn13G2 Nx=1
-xq1_11 vb vb vss vss npn13G2 Nx=1
-xq1_12 vb vb vss vss npn13G2 Nx=1
-xq1_13 vb vb vss vss npn13G2 Nx=1
-xq1_14 vb vb vss vss npn13G2 Nx=1
-xq1_15 vb vb vss vss npn13G2 Nx=1
-xq1_16 vb vb vss vss npn13G2 Nx=1
+* Every npn of the block runs without self-heating (selft=0), because none dissipates more than
+* 20 uW and a cold unit's thermal node stalled the operating point at slow.
+xq1_1 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_2 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_3 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_4 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_5 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_6 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_7 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_8 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_9 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_10 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_11 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_12 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_13 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_14 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_15 vb vb vss vss npn13G2 Nx=1 selft=0
+xq1_16 vb vb vss vss npn13G2 Nx=1 selft=0
 
-xq2_1 pg vb e2 vss npn13G2 Nx=1
-xq2_2 pg vb e2 vss npn13G2 Nx=1
-xq2_3 pg vb e2 vss npn13G2 Nx=1
-xq2_4 pg vb e2 vss npn13G2 Nx=1
-xq2_5 pg vb e2 vss npn13G2 Nx=1
-xq2_6 pg vb e2 vss npn13G2 Nx=1
-xq2_7 pg vb e2 vss npn13G2 Nx=1
-xq2_8 pg vb e2 vss npn13G2 Nx=1
-xq2_9 pg vb e2 vss npn13G2 Nx=1
-xq2_10 pg vb e2 vss npn13G2 Nx=1
-xq2_11 pg vb e2 vss npn13G2 Nx=1
-xq2_12 pg vb e2 vss npn13G2 Nx=1
-xq2_13 pg vb e2 vss npn13G2 Nx=1
-xq2_14 pg vb e2 vss npn13G2 Nx=1
-xq2_15 pg vb e2 vss npn13G2 Nx=1
-xq2_16 pg vb e2 vss npn13G2 Nx=1
-xq2_17 pg vb e2 vss npn13G2 Nx=1
-xq2_18 pg vb e2 vss npn13G2 Nx=1
-xq2_19 pg vb e2 vss npn13G2 Nx=1
-xq2_20 pg vb e2 vss npn13G2 Nx=1
-xq2_21 pg vb e2 vss npn13G2 Nx=1
-xq2_22 pg vb e2 vss npn13G2 Nx=1
-xq2_23 pg vb e2 vss npn13G2 Nx=1
-xq2_24 pg vb e2 vss npn13G2 Nx=1
-xq2_25 pg vb e2 vss npn13G2 Nx=1
-xq2_26 pg vb e2 vss npn13G2 Nx=1
-xq2_27 pg vb e2 vss npn13G2 Nx=1
-xq2_28 pg vb e2 vss npn13G2 Nx=1
-xq2_29 pg vb e2 vss npn13G2 Nx=1
-xq2_30 pg vb e2 vss npn13G2 Nx=1
-xq2_31 pg vb e2 vss npn13G2 Nx=1
-xq2_32 pg vb e2 vss npn13G2 Nx=1
+xq2_1 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_2 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_3 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_4 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_5 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_6 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_7 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_8 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_9 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_10 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_11 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_12 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_13 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_14 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_15 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_16 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_17 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_18 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_19 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_20 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_21 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_22 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_23 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_24 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_25 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_26 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_27 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_28 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_29 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_30 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_31 pg vb e2 vss npn13G2 Nx=1 selft=0
+xq2_32 pg vb e2 vss npn13G2 Nx=1 selft=0
 xr_ptat e2 vss vss rppd w=2u l=19.6u b=0   ; 53.8 mV / 21 uA
 xm1 pg pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 21 uA, so its gm outweighs the 32 collectors on pg
 xm2 vb pg vcc vcc sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; 4 x M1, with the unit counts a density ratio of 8
@@ -80,7 +82,7 @@ xc_vb vb vss cparasitic c=10f
 * core start-up, pulls pg down until a vb copy outruns a weak sink
 * The unit feeds a pMOS diode rather than a pull-up, so it never saturates, because a saturated
 * unit stalled the transient of the whole receiver.
-xup_q upd vb vss vss npn13G2 Nx=1   ; 5.3 uA once the core is up
+xup_q upd vb vss vss npn13G2 Nx=1 selft=0   ; 5.3 uA once the core is up
 xup_pd upd upd vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xup_pm dd upd vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xup_weak dd vcc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 1 uA, so the kick ends near 20% of the final unit current
@@ -113,29 +115,29 @@ xp_itl itl_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98
 * resistor current is taken by difference. vbe gets a PTAT current, and a copy of what its own
 * diode keeps is subtracted from a larger PTAT current at the flat and idac nodes.
 xp_vbe vbe po vcc vcc sg13_hv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u   ; 21 uA, 1.4 V_BE/R at 27 C so the diode keeps current when cold
-xq_vbe1 vbe vbe vss vss npn13G2 Nx=1
-xq_vbe2 vbe vbe vss vss npn13G2 Nx=1
-xq_vbe3 vbe vbe vss vss npn13G2 Nx=1
-xq_vbe4 vbe vbe vss vss npn13G2 Nx=1
+xq_vbe1 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq_vbe2 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq_vbe3 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq_vbe4 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xr_vbe vbe vss vss rppd w=0.5u l=86u b=0   ; 15 uA of V_BE/R at 27 C
 xp_flat flat po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u   ; the PTAT share is set by its excess over xp_vbe
-xq_sub1 flat vbe vss vss npn13G2 Nx=1   ; copies of the vbe diode, as many units
-xq_sub2 flat vbe vss vss npn13G2 Nx=1
-xq_sub3 flat vbe vss vss npn13G2 Nx=1
-xq_sub4 flat vbe vss vss npn13G2 Nx=1
-xq_flat1 flat flat vss vss npn13G2 Nx=1   ; 22 uA at every temperature, 2.8 uA a unit
-xq_flat2 flat flat vss vss npn13G2 Nx=1
-xq_flat3 flat flat vss vss npn13G2 Nx=1
-xq_flat4 flat flat vss vss npn13G2 Nx=1
-xq_flat5 flat flat vss vss npn13G2 Nx=1
-xq_flat6 flat flat vss vss npn13G2 Nx=1
-xq_flat7 flat flat vss vss npn13G2 Nx=1
-xq_flat8 flat flat vss vss npn13G2 Nx=1
+xq_sub1 flat vbe vss vss npn13G2 Nx=1 selft=0   ; copies of the vbe diode, as many units
+xq_sub2 flat vbe vss vss npn13G2 Nx=1 selft=0
+xq_sub3 flat vbe vss vss npn13G2 Nx=1 selft=0
+xq_sub4 flat vbe vss vss npn13G2 Nx=1 selft=0
+xq_flat1 flat flat vss vss npn13G2 Nx=1 selft=0   ; 22 uA at every temperature, 2.8 uA a unit
+xq_flat2 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat3 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat4 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat5 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat6 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat7 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat8 flat flat vss vss npn13G2 Nx=1 selft=0
 xp_idac idac_m po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u
-xq_dac1 idac_m vbe vss vss npn13G2 Nx=1
-xq_dac2 idac_m vbe vss vss npn13G2 Nx=1
-xq_dac3 idac_m vbe vss vss npn13G2 Nx=1
-xq_dac4 idac_m vbe vss vss npn13G2 Nx=1
+xq_dac1 idac_m vbe vss vss npn13G2 Nx=1 selft=0
+xq_dac2 idac_m vbe vss vss npn13G2 Nx=1 selft=0
+xq_dac3 idac_m vbe vss vss npn13G2 Nx=1 selft=0
+xq_dac4 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the DAC's sinks would otherwise leak while their gate line decays
 
 * translinear cell, idet = I_ptat^2 / I_flat
@@ -143,41 +145,41 @@ xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.
 * own diode at 4 I_ptat. xn_emit holds xq_sense at its PTAT collector current, in triode with emit
 * at V_T ln 4 (30 to 43 mV), because a stacked loop would need two V_BE under 1.43 V.
 xp_sense sense pg vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one M1 finger, 10.5 uA PTAT
-xq_sense1 sense flat emit vss npn13G2 Nx=1   ; 0.66 uA a unit, a quarter of the flat density
-xq_sense2 sense flat emit vss npn13G2 Nx=1
-xq_sense3 sense flat emit vss npn13G2 Nx=1
-xq_sense4 sense flat emit vss npn13G2 Nx=1
-xq_sense5 sense flat emit vss npn13G2 Nx=1
-xq_sense6 sense flat emit vss npn13G2 Nx=1
-xq_sense7 sense flat emit vss npn13G2 Nx=1
-xq_sense8 sense flat emit vss npn13G2 Nx=1
-xq_sense9 sense flat emit vss npn13G2 Nx=1
-xq_sense10 sense flat emit vss npn13G2 Nx=1
-xq_sense11 sense flat emit vss npn13G2 Nx=1
-xq_sense12 sense flat emit vss npn13G2 Nx=1
-xq_sense13 sense flat emit vss npn13G2 Nx=1
-xq_sense14 sense flat emit vss npn13G2 Nx=1
-xq_sense15 sense flat emit vss npn13G2 Nx=1
-xq_sense16 sense flat emit vss npn13G2 Nx=1
+xq_sense1 sense flat emit vss npn13G2 Nx=1 selft=0   ; 0.66 uA a unit, a quarter of the flat density
+xq_sense2 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense3 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense4 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense5 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense6 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense7 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense8 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense9 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense10 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense11 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense12 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense13 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense14 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense15 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense16 sense flat emit vss npn13G2 Nx=1 selft=0
 xn_emit emit sense vss vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; wide, so xp_sense keeps 0.5 V of VDS at slow
 xoff_sense sense enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc_sense sense vss cparasitic c=5f
-xq_det1 pdet vb emit vss npn13G2 Nx=1   ; a quarter of the xq1 density, 20 uA
-xq_det2 pdet vb emit vss npn13G2 Nx=1
-xq_det3 pdet vb emit vss npn13G2 Nx=1
-xq_det4 pdet vb emit vss npn13G2 Nx=1
-xq_det5 pdet vb emit vss npn13G2 Nx=1
-xq_det6 pdet vb emit vss npn13G2 Nx=1
-xq_det7 pdet vb emit vss npn13G2 Nx=1
-xq_det8 pdet vb emit vss npn13G2 Nx=1
-xq_det9 pdet vb emit vss npn13G2 Nx=1
-xq_det10 pdet vb emit vss npn13G2 Nx=1
-xq_det11 pdet vb emit vss npn13G2 Nx=1
-xq_det12 pdet vb emit vss npn13G2 Nx=1
-xq_det13 pdet vb emit vss npn13G2 Nx=1
-xq_det14 pdet vb emit vss npn13G2 Nx=1
-xq_det15 pdet vb emit vss npn13G2 Nx=1
-xq_det16 pdet vb emit vss npn13G2 Nx=1
+xq_det1 pdet vb emit vss npn13G2 Nx=1 selft=0   ; a quarter of the xq1 density, 20 uA
+xq_det2 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det3 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det4 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det5 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det6 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det7 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det8 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det9 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det10 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det11 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det12 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det13 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det14 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det15 pdet vb emit vss npn13G2 Nx=1 selft=0
+xq_det16 pdet vb emit vss npn13G2 Nx=1 selft=0
 xpdet pdet pdet vcc vcc sg13_hv_pmos w=12.5u l=0.5u as=4.25p ad=4.25p ps=25.68u pd=25.68u
 xp_idet idet_m pdet vcc vcc sg13_hv_pmos w=104u l=0.5u ng=8 as=23.66p ad=19.76p ps=133.64u pd=107.04u   ; 8.3 x pdet, 168 uA
 xoff_pdet pdet enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -66,7 +66,7 @@ def test_settling_currents_and_supply(tmp_path, tau_det, tau_dac):
 @pytest.mark.parametrize("temp", [85, -20])
 def test_tracking_scale(tmp_path, temp):
     figures = run_bench(tmp_path, {"tau_det": "2n", "tau_dac": "2n", "ok_ns": 12}, temp=temp)
-    assert figures["rl_ohm"] == pytest.approx(375, rel=0.02)
+    assert figures["rl_ohm"] == pytest.approx(439, rel=0.02)
     scale = (300.15 / (temp + 273.15)) ** 2
     assert figures["idet_t2r_mv"] == pytest.approx(168e-3 * figures["rl_ohm"] * scale, rel=1e-3)
     assert figures["idac_rl_mv"] == pytest.approx(10e-3 * figures["rl_ohm"], rel=1e-3)
