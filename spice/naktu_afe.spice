@@ -1,12 +1,12 @@
 * naktu_afe: every analog block of the receiver, with the wires between them
-.subckt naktu_afe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn
+.subckt naktu_afe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data decision detp detn
 
 Xbias vcc vddl vss iref en idet itl1 itl idac ic2c hdrb bias_ok naktu_bias
 Xinput inp inn bp bn idet vss naktu_input
 Xcore vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n naktu_core
 Xlim vcc vss o1p o1n itl hdrb vh1 o3p o3n naktu_lim
 Xdac vcc vddl vss detp detn idac t0 t1 t2 t3 t4 t5 search naktu_dac
-Xc2c vcc vddl vss o3p o3n ic2c run data naktu_c2c
+Xc2c vcc vddl vss o3p o3n ic2c en run search data decision naktu_c2c
 
 * wire loads between blocks
 Xwdetp detp vss cparasitic c=6f   ; DAC outputs to the array
@@ -25,4 +25,5 @@ Xwt4 t4 vss cparasitic c=5f
 Xwt5 t5 vss cparasitic c=5f
 Xwsearch search vss cparasitic c=5f
 Xwrun run vss cparasitic c=10f
+Xwdecision decision vss cparasitic c=5f
 .ends naktu_afe

@@ -22,8 +22,10 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 .ends naktu_logic
 
 .subckt naktu_rx vcc vddl vss inp inn iref en clk thr0 thr1 thr2 data ready trim0 trim1 trim2 trim3 trim4 trim5
-Xafe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn naktu_afe
-Xlogic vddl vss clk en bias_ok data thr0 thr1 thr2 run search t0 t1 t2 t3 t4 t5 ready naktu_logic
+Xafe vcc vddl vss inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data decision detp detn naktu_afe
+
+* The search reads the averaged decision, and the data pin stays unretimed.
+Xlogic vddl vss clk en bias_ok decision thr0 thr1 thr2 run search t0 t1 t2 t3 t4 t5 ready naktu_logic
 
 * trim pins
 Xpin5 trim5 t5 vddl vss sg13g2_buf_1
