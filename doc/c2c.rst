@@ -1,84 +1,225 @@
 CML-to-CMOS stage
 =================
 
-The c2c (``spice/naktu_c2c.spice``) turns the third limiter stage's output
-(``o3p``, ``o3n``, common mode 1.28 to 1.43 V, about +-0.3 V differential,
-1 kohm a side) into CMOS ``data`` on vddl. Data is high when o3p is above o3n.
+The c2c (``spice/naktu_c2c.spice``) turns the third limiter stage's output (``o3p``, ``o3n``,
+common mode 1.28 to 1.43 V, about +-0.3 V differential, 1 kohm a side) into CMOS ``data`` on
+vddl, high when o3p is above o3n. While the logic searches, it also gives the logic a second
+output, ``decision``, which is data averaged over most of a clock cycle.
 
-Design
-------
+Data path
+---------
 
 The signal passes four parts:
 
-1. A preamplifier, an sg13_hv nMOS pair (w=8u l=0.45u) with 1.33 kohm rppd
-   loads to vddl and a 300 uA tail. Its gates take stage 3's own common mode,
-   and its drains (0.8 to 1.26 V) sit below the gates, so the pair stays on
-   hv oxide and everything after it sees vddl levels only.
-2. Two mirror-load sg13_lv comparators of opposite sense (150 uA each). One
-   alone gives unequal rise and fall, because its mirror side is slower.
-3. Two inverter paths, cross-coupled by weak inverters at each node, so each
-   data edge is the crossing of one rising and one falling path. The first
-   gates of the paths take run (a NAND and a NOR), which holds both paths at
-   opposite rails in power-down while the comparators float.
-4. A NAND with run and an inverter that drives data into 20 fF. A dummy NAND
-   loads the other path alike.
+1. A preamplifier, an sg13_hv nMOS pair (w=8u l=0.45u) with 1.33 kohm rppd loads to vddl and a
+   300 uA tail. Its gates take stage 3's own common mode, and its drains (0.8 to 1.26 V) sit
+   below the gates, so the pair stays on hv oxide and everything after it sees vddl levels only.
+2. Two mirror-load sg13_lv comparators of opposite sense (150 uA each). One alone gives unequal
+   rise and fall, because its mirror side is slower.
+3. Two inverter paths, cross-coupled by weak inverters at each node, so each data edge is the
+   crossing of one rising and one falling path. The first gates of the paths take run (a NAND
+   and a NOR), which holds both paths at opposite rails in power-down while the comparators
+   float.
+4. A NAND with run and an inverter that drives data into 20 fF.
 
-All bias comes from ``ic2c`` (20 uA from iref) through one hv mirror. The
-input pair's gates are ``inp`` and ``inn``, behind 200 ohm rppd gate
-stoppers, and its common source is ``tail``.
+All bias comes from ``ic2c`` (20 uA from iref) through one hv mirror. The input pair's gates
+are ``inp`` and ``inn``, behind 200 ohm rppd gate stoppers.
 
-While run is low, hv clamps pull inp and inn to vss, and data is held low by
-the gating. In power-down the limiter's headers are off, so the clamps carry
-leakage only. No sg13_lv gate ever connects to a vcc-domain net.
+In power-down hv clamps pull inp and inn to vss. The clamps follow en, as the limiter headers
+do, so they never pull on a powered stage 3. Data is held low by the gating until run. No
+sg13_lv gate ever connects to a vcc-domain net.
+
+Averaged decision
+-----------------
+
+A search decision taken from one sample of data sees the whole noise of the chain, about 0.3 mV
+rms at the detector output (see Noise at the detector output), and a binary search never undoes
+a wrong MSB. So the logic reads ``decision`` instead of data. The other polarity's path (cmpxd)
+drives a copy of the output gating (XGX, gated by run), whose output datax feeds a NAND with
+search (XT). While search is high, decb is the inverse of data and charges a 30 kohm rppd and
+100 fF MIM low-pass (``naktu_c2c_average``). A Schmitt inverter on vddl turns the average into
+decision. While search is low, decb sits high and decision low.
+
+The noise bench's copy of the low-pass has a noise bandwidth of 80.2 MHz at tt, 66.8 MHz at slow and
+97.6 MHz at fast, so its time constant is 3.1, 3.7 and 2.6 ns. rppd was chosen over rhigh because
+the same RC in rhigh spread from 2.0 to 5.2 ns over the corners. The decision then weighs the last 3
+to 4 ns before the sampling edge and leaves the chain the first few ns of the cycle to settle. The
+noise bench puts the decision noise at 0.050 to 0.067 mV rms against 0.27 to 0.33 mV for a single
+sample.
+
+The Schmitt gate has wide main stacks (4 um pMOS, 2.4 um nMOS) and a long, narrow feedback
+pair (0.15/4 um). On a copy driven by a 60 ns triangle in the c2c bench its thresholds sit at
+0.485 and 0.513 of vddl at tt, 0.465 and 0.534 at slow and 0.490 and 0.506 at fast. A wide
+hysteresis would make a mean of data near one half decide by the previous decision rather than
+by its sign.
+
+XGX loads cmpxd as XG loads cmpd, and XT has the output inverter's input size, so both paths
+of the cross-coupled pair carry the same load. datax drives nothing fast, so it carries a
+14 fF MIM capacitor that keeps the kick from cmpxd's edges small.
+
+Thin-oxide stress
+-----------------
+
+At fast (vddl 1.26 V) a fast edge at a gate's input kicks its output past the rail through the
+gate-drain overlap before the output moves, and the first cut's largest sg13_lv oxide voltage was
+1.340 V against 1.32 V, from 50 to 80 mV below vss on datab and datax. The fixes:
+
+* cmpd drives the lower nMOS of XG, so its falling edge couples into the stack node rather than
+  into datab (57 mV below vss before, 34 mV after),
+* datax carries the MIM capacitor above,
+* runb takes the upper pMOS of XI1X, and XRUN is twice as wide, so cmpxb's data-rate swing no
+  longer kicks runb,
+* XEN, which drives only the clamp gates, is a minimum inverter, so en's edge does not lift enb
+  past vddl.
+
+The output inverter's pMOS went from 3.1 to 3.3 um to even out the rise and fall delays between
+slow and fast after these changes.
 
 Ports
 -----
 
-=======  ==========  ============================================
-Port     Level       Function
-=======  ==========  ============================================
-vcc      supply      not used inside, kept for the common port order
-vddl     supply      every stage
-vss      supply      ground
-o3p/o3n  vcc - 0.15  stage 3 outputs
-ic2c     diode       20 uA from the bias block, zero in power-down
-run      vddl        low: clamp the inputs, hold data low
-data     vddl        CMOS data, high for carrier
-=======  ==========  ============================================
+========  ==========  ===============================================
+Port      Level       Function
+========  ==========  ===============================================
+vcc       supply      not used inside, kept for the common port order
+vddl      supply      every stage
+vss       supply      ground
+o3p/o3n   vcc - 0.15  stage 3 outputs
+ic2c      diode       20 uA from the bias block, zero in power-down
+en        vddl        low: clamp the inputs
+run       vddl        low: hold data low
+search    vddl        high: average data into decision
+data      vddl        CMOS data, high for carrier, unretimed
+decision  vddl        data averaged over about 3 ns while searching
+========  ==========  ===============================================
+
+In ``naktu_rx`` the logic's data input takes decision, and the data pin keeps the unretimed
+output.
 
 Bench and results
 -----------------
 
-``benches/c2c.sp`` holds the rows c2c_edge_mismatch and c2c_lv_oxide. It drives o3p
-and o3n through 1 kohm from a common-mode node at vcc - 0.15 V with a 48-bit
-PRBS7 run at 2.5 Gb/s (+-0.3 V differential, 30 ps edges) and loads data
-with 20 fF. Power-down lasts until 100 ns (no ic2c, run low, source common
-mode at 0 V because stage 3's headers are off), ic2c starts at 100 ns, and run
-and the common mode rise at 150 ns. Delays run from the input's zero crossing
-to data at vddl/2, averaged over three edges of each sense.
+``benches/c2c.sp`` drives o3p and o3n through 1 kohm each from a common-mode node, and the
+logic's lines through 1 kohm. Power-down lasts until 20 ns (no ic2c, en, run and search low,
+common mode at 0 V because stage 3's headers are off). en and the headers rise at 20 ns with
+stage 3 at vcc until its tail comes up at 40 ns, ic2c starts at 30 ns, and run and search rise
+at 50 ns. While searching, the input steps up at 55 ns and down at 65 ns, then carries 8 ns of
+70% ones and 8 ns of 30% ones in 0.4 ns bits. Search falls at 92 ns, and a 48-bit PRBS7 run at
+2.5 Gb/s (+-0.3 V differential, 30 ps edges) starts at 100 ns with data loaded by 20 fF. Delays
+run from the input's zero crossing to data at vddl/2, averaged over three edges of each sense.
 
-=======================  =====  =====  =====
-Figure                   tt     slow   fast
-=======================  =====  =====  =====
-Rising delay (ps)        325.3  393.1  278.7
-Falling delay (ps)       323.6  375.1  298.2
-Edge mismatch (ps)       1.7    17.9   19.5
-Data while run low (V)   0.000  0.000  0.000
-Largest lv oxide (V)     1.294  1.267  1.340
-Power-down current (nA)  1.2    0.1    49.6
-Active power (mW)        0.83   0.72   0.96
-=======================  =====  =====  =====
+=====================================  =====  =====  =====
+Figure (c2c bench, schematic)          tt     slow   fast
+=====================================  =====  =====  =====
+Rising delay (ps)                      323.9  391.9  277.3
+Falling delay (ps)                     322.2  375.3  293.7
+Edge mismatch (ps)                     1.7    16.6   16.3
+Data while run low (V)                 0.000  0.000  0.000
+Largest lv oxide (V)                   1.259  1.243  1.308
+Decision delay, input up (ns)          3.45   4.45   2.84
+Decision delay, input down (ns)        3.20   3.92   2.72
+Decision checks failed                 0      0      0
+Schmitt thresholds (of vddl)           0.485  0.465  0.490
+                                       0.513  0.534  0.506
+Stage-3 load between en and run (uA)   0.08   0.07   0.11
+Power-down current (nA)                1.9    0.1    80.5
+Active power (mW)                      0.85   0.74   0.98
+=====================================  =====  =====  =====
 
-Active power is taken from vddl and vcc over the data run and includes the
-20 uA of ic2c. These are schematic runs without mismatch.
+With the clamp on run, as in the first cut, the same bench at tt takes 53 uA from the stage-3
+outputs between en and run. The power-down current rises from 49.6 to 80.5 nA at fast with the
+decision path's leakage, and the sleep bench at fast, run with its receiver line given the new
+decision port, reads 0.948 uA from both supplies (vcc 0.026 uA, vddl 0.923 uA) against the
+2 uA row. The thin-oxide row of the startup bench reads 1.265 V at fast.
 
-The edge mismatch is held near the 20 ps budget by skewing the output
-inverter toward its nMOS. It changes sign between slow and fast, so it cannot
-be trimmed further by sizing alone.
+The decision delay runs from the input's zero crossing to decision at vddl/2, so it holds the
+chain from the preamplifier on plus the average. The search leaves the whole chain 10 ns, and
+the row c2c_decision_delay keeps 4 ns of it for the DAC and the limiter.
 
-The largest oxide voltage is the largest excursion of any sg13_lv gate net
-from either rail. At fast it exceeds 1.32 V by a few tens of mV. This is
-switching overshoot of 50 to 80 mV below vss on the fast internal nodes
-(datab, datax) that lasts a few picoseconds. It is not a vcc-domain stress,
-but it is over the stated figure and is left open. The wake case with iref
-missing was not simulated on this bench.
+Active power is taken from vddl and vcc over the data run and includes the 20 uA of ic2c. The
+stage-3 load is the current that the c2c takes from the stage-3 outputs between en and run,
+where the first cut's clamp pulled them toward vss. These are schematic runs without mismatch.
+
+Offset bench
+------------
+
+``benches/offset.sp`` calibrates the whole receiver once for one mismatch sample and measures
+the trip before and after. The supplies ramp up from zero with en low, because the operating
+point of the receiver in power-down would cost more than the rest of the run. en rises at 15 ns,
+run at 73.5 ns and ready at 153.4 ns at every corner. The logic is the same d_cosim model and
+output drivers as in ``naktu_rx``, with one bench addition in its digital domain: a select line
+that later forces code 32 with run high and search low, so both trips see the same mismatch
+draw.
+
+While the logic searches, a seeded noise current is drawn from detp: 603 samples 100 ps apart,
+linear between samples, from 73.3 ns to 133.6 ns, which is from run to the last decision. The
+samples come from ngspice's generator after the circuit is read, so they do not disturb the
+mismatch draw, and their rms comes from the noise bench at the corner (see Noise at the detector
+output). The row offset_noise_window checks that run and the last decision fell inside the
+samples. The noise is off for the trip measurements.
+
+Each trip is read on a current ramp drawn from detp as the change of ``V(detn) - V(detp)`` from
+its rest level, and is the mean of the crossing of data on the way up and on the way down. The
+calibrated trip uses 1 uA/ns from -5 to 25 uA, and the residual is that trip less the 3 mV step.
+The untrimmed trip is taken at code 32 on a ramp of 8 uA/ns from -80 to 80 uA. The one level is
+the mean of the detector output 0.35 to 0.5 ns into a 30 mV burst at 50 GHz, and it sits about
+1% under the level that the burst settles to after a few ns, which is close enough for the
+offset_one_level row and costs a tenth of the time.
+
+Over 20 seeds at slow and 20 at fast (offset bench, schematic with mismatch, every seed with the
+decision noise in):
+
+==========================================  ===============  ===============
+Figure (offset bench, 20 seeds, schematic)  slow             fast
+==========================================  ===============  ===============
+Residual offset, worst magnitude (mV)       0.858 (seed 19)  0.520 (seed 10)
+Residual offset, mean and sigma (mV)        0.351, 0.313     -0.038, 0.248
+Untrimmed offset, worst magnitude (mV)      6.27 (seed 15)   9.70 (seed 15)
+Untrimmed offset, sigma (mV)                2.59             4.01
+One level (mV)                              5.57 to 7.14     5.29 to 6.99
+Enable to ready (ns)                        153.5            153.4
+Noise on from run to the last decision      20 of 20         20 of 20
+==========================================  ===============  ===============
+
+The residual row (1.5 mV) holds at both corners with the noise in. The mean residual at slow is
++0.35 mV because the DAC step is about 0.83 mV there instead of 0.75 mV, so the 4-step
+threshold lands 0.33 mV high. At slow with no mismatch the residual is 0.29 mV.
+
+One sample takes 87.7 CPU-s at slow (``/usr/bin/time`` on the deck of seed 1, with other work on
+the machine), against 437 CPU-s for the first cut's bench, and the 1 CPU-min aim is not met. About
+4300 time points cost about 19 ms each, at 3.6 Newton iterations a point. The noise samples take
+about 2400 of the points, because ngspice restarts the step at each breakpoint of the PWL source
+and needs about four points a sample, and the 0.5 ns burst takes about 600. Device evaluation is
+85% of the time, and the DAC's 66 separate unit sinks are the largest group of MOS devices in the
+receiver. With each switched group of units held as one device with m, a test copy ran the wake
+and search 25% faster.
+
+Planted offsets
+---------------
+
+With ``boundary_steps`` set, the bench first calibrates without noise to find the untrimmed
+offset (from the calibrated trip and the stored code) and the step (from the last search cycle,
+3.5 steps above the stored code). It then plants a current at detp that puts the untrimmed
+offset ``round_mv`` away from ``boundary_steps`` steps and calibrates again with noise. With
+rounding, a boundary sits at half a step, and the two tt rows plant 0.02 mV either side of the
+one at 2.5 steps.
+
+Offset bench at tt, schematic, no mismatch:
+
+=================================  ==============  ==============
+Figure (offset bench, tt)          0.02 mV under   0.02 mV over
+=================================  ==============  ==============
+Untrimmed offset less 2.5 steps    -0.025 mV       0.016 mV
+Search result                      35              35
+Stored code after the 4-step move  31              31
+Residual offset                    -0.299 mV       -0.259 mV
+=================================  ==============  ==============
+
+Both residuals stay within half a step (0.39 mV) plus the planted 0.02 mV, which a search that
+truncated would not do on one side. Both cases end on the upper code, though, not on either
+side of the boundary. After a cycle with data low the averaged decision turns high only for about
+0.1 mV of overdrive, because the chain needs about 0.35 mV ns before data moves and the average
+needs data to move by about 7.6 ns into the cycle. The search's own rounding point therefore
+sits about 0.13 step from the static one, toward the previous decision. Earlier runs of the same
+bench with other plants put that shift between 0.09 and 0.16 step. The effect stays inside the
+0.1 mV that the residual budget holds for settling.

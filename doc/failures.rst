@@ -42,18 +42,78 @@ the detector loads through their bases. ngspice crawled through this in steps of
 headers follow en. The c2c input pair is sg13_hv, so the stress the plan guarded against cannot
 occur, and run still releases the c2c clamp.
 
+CML-to-CMOS stage, decision and offset bench
+--------------------------------------------
+
+Thin-oxide overshoot at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The c2c bench at fast (schematic) put 1.340 V across an sg13_lv oxide against 1.32 V. The fast edges
+of cmpd and cmpxd kicked datab and the then unloaded datax 57 and 80 mV below vss through the NAND's
+gate-drain overlap before the outputs moved. Loading datax like datab took it to 62 mV, and
+shrinking the NANDs or slowing cmpd moved the nodes by only 2 to 5 mV while the slow corner's edge
+mismatch grew to 25 to 30 ps (c2c bench variants at fast and slow, not committed). Fix: cmpd on the
+NAND's lower nMOS (34 mV), a 14 fF MIM on datax, runb on the upper pMOS of its NOR with a wider
+driver, and a minimum inverter for the clamp gates. The largest oxide voltage at fast is now
+1.308 V.
+
+Clamp on a powered stage 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The clamp followed run, so for the 50 ns between en and run it pulled the powered stage-3 outputs
+toward vss through the 200 ohm stoppers. Fix: the clamp follows en, as the headers do. It still
+carries only leakage in power-down.
+
+Decision average spread and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A first low-pass of 60 kohm rhigh and 50 fF gave 3.4 ns at tt but 5.2 ns at slow and 2.0 ns at fast
+(a transient of the RC and the gate alone, not committed), because rhigh spreads by a quarter with
+the corner and rises when cold. Fix: rppd, 30 kohm and 100 fF (3.1, 3.7 and 2.6 ns). The first
+Schmitt gate (1 and 0.5 um stacks, 0.15/0.5 um feedback) switched at 0.42 and 0.67 of vddl at slow,
+which left a mean of data from 0.33 to 0.58 undecided by its own value. A longer feedback pair alone
+did not help, because at slow the main stacks are near threshold at mid-rail. Fix: 4 and 2.4 um main
+stacks with 0.15/4 um feedback.
+
+A decision that must settle in one cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Offset bench runs at tt with the untrimmed offset planted near 2.5 steps (schematic, some with other
+plants than the committed rows) showed that after a cycle with data low the averaged decision turns
+high only for an overdrive above about 0.1 mV. With no noise, data did not turn within the cycle at
+0.068 mV over the chain's static trip. The lag of the trip ramps, which grows as the square root of
+the ramp rate, shows why: the chain needs about 0.35 mV ns of overdrive before data moves, and the
+average needs data to move by about 7.6 ns into the cycle. The search's rounding point therefore
+moves about 0.13 step toward the side of the previous decision, and the two planted cases of the
+offset bench, 0.02 mV either side of the static boundary, both end on the upper code. This is inside
+the residual budget's 0.1 mV for settling and stays open.
+
+Offset bench too slow for mismatch runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+One offset sample took 437 CPU-s at slow. An operating point of the whole receiver in power-down
+took about 29 s, the 6 ns burst at 50 GHz about 10000 time points, each clock edge about 12 points,
+and the code-32 muxes added 100 stdcell transistors at about 27 ms a time point. Fix: start from
+zero with the supplies ramping (uic), a 0.5 ns burst, a clock that stops after ready, the code-32
+override in the logic's digital domain, trap with trtol 7 and KLU. A seeded sample now takes 87.7
+CPU-s at slow, and the 1 CPU-min aim stays open: the 603 noise samples alone cost about 2400 time
+points, because ngspice restarts the step at each breakpoint of a PWL source. Holding each switched
+group of DAC units as one device would cut about a quarter.
+
+Trip ramps that stopped a seed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With trtol 10, one fast seed and, after a change of gmin, one slow seed stopped with 'timestep too
+small' at stage 3 on a trip ramp. On the quiet ramp the step had grown to 380 ps, and the step that
+crossed the comparator's switching point sent a Newton iterate to a NaN in the HBT temperature
+limiter. Fix: trtol 7, with which both seeds run and the 40 seeds of the final run all finish.
+
+Trip read on a single ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first offset bench read the trip where data rose on one slow ramp. The chain's response lags
+such a ramp, by 0.66 mV at 0.375 mV/ns at slow, and at tt by 0.51, 0.25 and 0.16 mV at 0.375, 0.094
+and 0.0375 mV/ns, so the single-ramp trip sat high. Fix: each trip is the mean of the crossing on a
+rising and a falling ramp, which at tt agrees within 0.002 mV over those three rates.
 Open
 ----
 - The DAC adds about 37 fF to each detector node, against 15 fF planned, because every switch
   must stay in triode to hold its sink's drain voltage.
 - The DAC step comes from iref and does not track rppd, so the resistor corners alone move it
   about 10%. The step row fails at slow over mismatch. An idac that tracks rppd is the fix.
-- The c2c's largest thin-oxide voltage at fast is 1.34 V, from 50 to 80 mV of undershoot below vss
-  on two internal nodes for a few picoseconds.
-- With the headers following en, the c2c clamp (run low) pulls its gate nodes toward vss through
-  the 200 ohm stoppers while stage 3 is powered, for the 50 ns between en and run. No row fails on
-  it, but stage 3 sits clamped and draws extra current in that window. Releasing the clamp with
-  bias_ok, or clamping behind the stage-3 loads only in power-down, is the candidate.
 - Jitter at slow is 77.7 ps against 100 ps (link at slow, schematic). Split by edge, rising edges
   arrive 661 to 681 ps after the envelope and falling edges 603 to 622 ps, so about 55 ps is a
   systematic rise-fall skew (threshold position, c2c edge mismatch of 17.9 ps) and about 20 ps a
