@@ -52,7 +52,7 @@ Vsel sel 0 PWL(0 0 225n 0 225.1n {vddl})
 Iramp detp 0 PWL(0 0 160n 0 161n -5u 191n 25u 221n -5u 222n 0
 + 235n 0 236n -80u 256n 80u 276n -80u 277n 0)
 
-* decision noise while searching, written by the control section
+* decision noise while searching and the planted offset, both set by the control section
 Inoise detp 0 PWL(0 0 1n 0)
 Iplant detp 0 dc 0
 
