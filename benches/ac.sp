@@ -26,7 +26,7 @@ Rsn sn inn 50
 Icp colp 0 dc 0 ac 0
 Icn coln 0 dc 0 ac 0 180
 
-Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data detp detn colp coln naktu_afe
+Xafe vcc vddl 0 inp inn iref en run search t0 t1 t2 t3 t4 t5 bias_ok data decision detp detn colp coln naktu_afe
 Cdata data 0 20f
 
 * start for the operating point

@@ -28,8 +28,8 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * receiver, the blocks of naktu_rx with the detector output reachable
-Xafe vcc vddl 0 inp inn iref en run search trim0 trim1 trim2 trim3 trim4 trim5 bias_ok data detp detn colp coln naktu_afe
-Xlogic vddl 0 clk en bias_ok data thr0 thr1 thr2 run search trim0 trim1 trim2 trim3 trim4 trim5 ready naktu_logic
+Xafe vcc vddl 0 inp inn iref en run search trim0 trim1 trim2 trim3 trim4 trim5 bias_ok data decision detp detn colp coln naktu_afe
+Xlogic vddl 0 clk en bias_ok decision thr0 thr1 thr2 run search trim0 trim1 trim2 trim3 trim4 trim5 ready naktu_logic
 Cdata data 0 20f
 Xtrim0 trim0 0 cparasitic c=5f
 Xtrim1 trim1 0 cparasitic c=5f

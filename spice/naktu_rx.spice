@@ -23,6 +23,8 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 
 .subckt naktu_rx vcc vddl vss inp inn iref en clk thr0 thr1 thr2 data ready trim0 trim1 trim2 trim3 trim4 trim5
 * The trim pins are the DAC code lines, driven by the logic's output cells.
-Xafe vcc vddl vss inp inn iref en run search trim0 trim1 trim2 trim3 trim4 trim5 bias_ok data detp detn colp coln naktu_afe
-Xlogic vddl vss clk en bias_ok data thr0 thr1 thr2 run search trim0 trim1 trim2 trim3 trim4 trim5 ready naktu_logic
+Xafe vcc vddl vss inp inn iref en run search trim0 trim1 trim2 trim3 trim4 trim5 bias_ok data decision detp detn colp coln naktu_afe
+
+* The search reads the averaged decision, and the data pin stays unretimed.
+Xlogic vddl vss clk en bias_ok decision thr0 thr1 thr2 run search trim0 trim1 trim2 trim3 trim4 trim5 ready naktu_logic
 .ends naktu_rx
