@@ -33,25 +33,29 @@ link-halfstep: build
 
 # each block's shortest bench at the crossed corners, and the link there with a residual offset
 CROSSED := ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
+# Both commands run even if the first reports a failure, and the target fails after them.
 crossings: build
-	$(SIGNOFF) sim corners/crossings.toml bias dac c2c ac --corner $(CROSSED) --samples 0
+	@status=0; \
+	$(SIGNOFF) sim corners/crossings.toml bias dac c2c ac --corner $(CROSSED) --samples 0 || status=1; \
 	$(SIGNOFF) sim corners/crossings.toml linkres --corner ss_hot,ff_cold \
-	  --at gbps=2.5 --at vin_mv=30 --at residual_mv=1.5,-1.5
+	  --at gbps=2.5 --at vin_mv=30 --at residual_mv=1.5,-1.5 || status=1; \
+	exit $$status
 
 # the input network with the feed inductance of the base wiring at half and at one and a half
 # times its estimate: ac at three corners and the link at tt, each in a copy of the project
+# Every run is made and printed before the target returns a miss or a failure.
 FEED := 3p 9p
 feed-sweep: build
-	@for feed in $(FEED); do \
+	@status=0; for feed in $(FEED); do \
 	  copy=$(BUILD)/feed/$$feed; rm -rf $$copy; mkdir -p $$copy/build; \
 	  git ls-files -z | xargs -0 cp --parents -t $$copy; \
 	  cp -r $(BUILD)/cosim $(BUILD)/gds $$copy/build/; \
 	  sed -i -E "s/^(Lfeed[pn] \S+ \S+) 6p/\1 $$feed/" $$copy/spice/naktu_input.spice; \
 	  grep -q "^Lfeedp .* $$feed" $$copy/spice/naktu_input.spice || { echo "feed $$feed not set"; exit 1; }; \
 	  echo "== feed $$feed a side"; \
-	  (cd $$copy && $(SIGNOFF) sim signoff/naktu.toml ac --corner tt,slow,fast && \
-	   $(SIGNOFF) sim signoff/naktu.toml link --corner tt --at gbps=2.5 --at vin_mv=30) || exit 1; \
-	done
+	  (cd $$copy && $(SIGNOFF) sim signoff/naktu.toml ac --corner tt,slow,fast) || status=1; \
+	  (cd $$copy && $(SIGNOFF) sim signoff/naktu.toml link --corner tt --at gbps=2.5 --at vin_mv=30) || status=1; \
+	done; exit $$status
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -37,15 +37,6 @@ Xavg avg_in avg_out 0 naktu_c2c_average
 Btemp temp_c 0 V = temper
 Rtemp temp_c 0 1k
 
-* start for the operating point
-* The active receiver with the extracted core found no operating point from zero at slow (gmin
-* and source stepping both stalled in the bias block's PTAT core), so its block nets start from
-* the schematic's operating point at slow. A nodeset only seeds Newton; the solution is free.
-.nodeset v(bias_ok)=1.14 v(coln)=0.5934 v(colp)=0.5934 v(data)=1.14 v(detn)=1.354 v(detp)=1.354
-.nodeset v(iref)=0.9664 v(xafe.bn)=0.7784 v(xafe.bp)=0.7784 v(xafe.hdrb)=1.562e-12 v(xafe.ic2c)=1.07 v(xafe.idac)=0.9502
-.nodeset v(xafe.idet)=0.7784 v(xafe.itl)=0.9831 v(xafe.itl1)=1.089 v(xafe.o1n)=1.258 v(xafe.o1p)=1.258 v(xafe.o3n)=1.296
-.nodeset v(xafe.o3p)=1.296 v(xafe.vh1)=1.411
-
 .option method=gear reltol=1e-4
 
 .control

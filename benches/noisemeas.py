@@ -8,7 +8,6 @@ import sys
 
 LINE = re.compile(r"^onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
-LOADS = (("xcore", "xrlp"), ("xcore", "xrln"))
 
 
 class MeasureError(Exception):
@@ -72,7 +71,8 @@ def label(device):
     instance = re.sub(r"\d+$", "", instance)
     if instance.startswith("x"):
         instance = instance[1:]
-    return f"{block}_{instance}" if instance != block else block
+    # the extracted core's devices are numbered only, so they count as the block
+    return f"{block}_{instance}" if instance and instance != block else block
 
 
 def groups(devices, scale=1.0):
@@ -102,14 +102,47 @@ def read_figures(path, names):
     return found
 
 
-def load_ratio(devices, expected):
+def core_loads(folder):
+    """Instance names of the R_L loads in naktu_core, the schematic's or the extracted one's: every
+    rppd from vcc to detp or detn (the drawn loads are bars in parallel). Returns {side: names}."""
+    sides = {"detp": [], "detn": []}
+    inside = False
+    for name in ("cells.spice", "run.sp"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                head = words[0].lower()
+                if head == ".subckt":
+                    inside = len(words) > 1 and words[1].lower() == "naktu_core"
+                elif head.startswith(".ends"):
+                    inside = False
+                elif inside and head.startswith("x") and "rppd" in [word.lower() for word in words[1:]]:
+                    nodes = {word.lower() for word in words[1:3]}
+                    for side in sides:
+                        if nodes == {"vcc", side}:
+                            sides[side].append(head)
+    if not all(sides.values()):
+        raise MeasureError("no R_L load from vcc to detp and to detn in naktu_core")
+    return sides
+
+
+def load_ratio(devices, expected, loads):
     """The loads' noise at the detector output over their expected thermal noise."""
-    loads = [value for name, value in devices.items() if tuple(name.split(".")[-3:-1]) in LOADS]
-    if len(loads) != len(LOADS):
-        raise MeasureError(f"expected {len(LOADS)} load resistors among the devices, found {len(loads)}")
+    values = []
+    for side, names in loads.items():
+        for instance in names:
+            found = [value for name, value in devices.items() if name.split(".")[-3:-1] == ["xcore", instance]]
+            if len(found) != 1:
+                raise MeasureError(f"the load {instance} on {side} is {len(found)} times among the devices")
+            values += found
     if expected <= 0:
         raise MeasureError("the expected load noise is not positive")
-    return math.sqrt(sum(value ** 2 for value in loads)) / expected
+    return math.sqrt(sum(value ** 2 for value in values)) / expected
 
 
 def measure(folder, top=8):
@@ -125,7 +158,8 @@ def measure(folder, top=8):
     if abs(summed - limiter_total * scale) > 0.02 * limiter_total * scale:
         raise MeasureError(f"the devices add up to {summed:.4g} mV against a total of {limiter_total * scale:.4g} mV")
 
-    results = [("load_noise_ratio", load_ratio(detector, figures["load_expected_mv"] / 1000))]
+    loads = core_loads(folder)
+    results = [("load_noise_ratio", load_ratio(detector, figures["load_expected_mv"] / 1000, loads))]
     results.append(("contributors_total_mv", limiter_total * scale))
     for key, value in ranked[:top]:
         results.append((f"from_{key}_mv", value))

@@ -91,26 +91,29 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 * ngspice cuts trtol to 1 for the logic's A devices, and xtrtol sets it. At slow, trtol 3, 7 and
 * 10 gave the same residual within 0.002 mV and one level within 0.3%, and 15 moved the residual
 * by 0.015 mV. With 10, a step of 380 ps through the comparator's crossing on a trip ramp sent a
-* Newton iterate to a NaN in the HBT temperature limiter and stopped one slow and one fast seed,
-* which both run with 7. rshunt keeps the solver from stalling at wake. KLU is safe here because
+* Newton iterate to a NaN in the HBT temperature limiter and stopped one slow and one fast seed.
+* With the extracted core, 7 stopped three fast seeds the same way in stage 3, where the code-32
+* override switches and where the last ramp ends; 5 runs them (seeds 2 and 14 at fast, residual
+* within 0.001 mV of gear's) at about 15% more time. rshunt keeps the solver from stalling at wake. KLU is safe here because
 * the run starts from zero and has no operating point, which is where it failed on the whole
 * receiver.
-.option method=trap reltol=1e-4 rshunt=1e12 xtrtol=7 klu
+.option method=trap reltol=1e-4 rshunt=1e12 xtrtol=5 klu
 .save v(data) v(ready) v(run) v(search) v(detp) v(detn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
 .control
-* decision noise of the corner, from the noise bench (offset_noise_na)
+* decision noise of the corner, from the noise bench (offset_noise_na; extracted core, full run of
+* revision 9dded0a at tt and slow, and the same deck without its nodeset at fast)
 * rms of 100 ps samples of a current into detp, linear between samples
 let noise_na = 0
 if abs(vdd_corner - 1.5) < 1e-6
-  let noise_na = 1244
+  let noise_na = 1166
 end
 if abs(vdd_corner - 1.43) < 1e-6
-  let noise_na = 1136
+  let noise_na = 1030
 end
 if abs(vdd_corner - 1.58) < 1e-6
-  let noise_na = 1403
+  let noise_na = 1397
 end
 if noise_na = 0
   echo "Error: the offset bench has no noise figure for vdd = $&vdd_corner"

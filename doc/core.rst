@@ -18,8 +18,8 @@ At 50 GHz the ten units a side look like about 310 ohm in parallel with 60 fF, a
 wiring adds 12 fF. With a large coupling capacitor the 50 ohm source sits straight across that
 load and the bases see about 0.8 of the EMF, the figure of the first cut. A series capacitor
 of 74 fF and the tank's shunt inductance form an L-match instead, which transforms the source
-up towards the array's parallel resistance, so the bases now see 0.87 to 1.03 of the EMF over
-47.5 to 52.5 GHz and the three corners. The price is a little more spread over corners, because
+up towards the array's parallel resistance, so the bases now see 0.852 to 1.035 of the EMF over
+47.5 to 52.5 GHz and the three corners (ac on the extracted core, full run of revision 9dded0a). The price is a little more spread over corners, because
 the match moves with the MIM and junction capacitances.
 
 Detector
@@ -36,7 +36,10 @@ is
     V_out = R_L I_0 V_in^2 / (8 V_T^2)
 
 ``tests/test_square_law.py`` drives the bases at 1 GHz and compares with the formula, taking I_0
-and R_L from the same run. At tt the detector sits 8.4 to 9.0% under it from 2 to 20 mV.
+and R_L from the same run. At tt the detector sits 10.06% under it at 2 mV and 9.48% at 20 mV
+(that run), just outside the 10% bar at the smallest inputs: the pair's own nf, r_E and high
+injection take about 9%, the cascodes 0.13% and stage 1's base current about 0.5% (see the design
+failures).
 
 The detector current is PTAT squared over rppd (the bias block's translinear cell), so R_L I_0
 grows as T^2 and the one level R_L I_0 V_b^2 / (8 V_T^2) stays flat over temperature and over
@@ -49,8 +52,10 @@ The 20 unit collectors of each side and the DAC sit on colp and coln, the emitte
 common-base npn13G2 cascodes a side whose bases are on vcc. The cascodes hand the current to
 the 439 ohm rppd loads on detp and detn, which carry only the cascodes' own collectors, the
 stage-1 inputs and their wiring. With the collectors on the load node, as in the first cut, its
-time constant at slow was 76 ps. The cascode's emitter pole (1/g_m against the collectors, the
-DAC and about 40 fF of drawn wiring) is now the larger of the two poles.
+time constant at slow was 76 ps (design review). The cascode's emitter pole (1/g_m against the
+collectors, the DAC and 41 fF of drawn wiring) is now the larger of the two poles, and ac gives an
+effective time constant of 28.9, 35.5 and 23.2 ps at tt, slow and fast (full run of revision
+9dded0a, extracted core), against the plan's 35 ps.
 
 Keeping the cascode bases on vcc needs no bias. It leaves the detector units 0.59 V of V_CE at
 slow (colp at vcc less one cascode V_BE) and the cascodes themselves at under 0.2 V of forward
@@ -71,11 +76,13 @@ Stage    Units        Load    Gain (ideal I R / 2 V_T)               Reason
 =======  ===========  ======  =====================================  ==========================
 
 Each stage's C_bc would appear multiplied by its gain on the node before it, which at the load
-node alone added 14 ps to the detector's time constant at slow. Two more units from each input
-to the opposite output, with their emitters strapped to their bases, cancel it with the same
-junction at the same bias, so the stages keep their gain and lose the Miller load. Twice the
-first cut's current on loads of two thirds the value gave the chain a time constant up to o3 of
-49 ps at tt against 97 ps, at a gain above 100.
+node alone added 14 ps to the detector's time constant at slow (ac runs of the schematic while
+the stage was designed). Two more units from each input to the opposite output, with their
+emitters strapped to their bases, cancel it with the same junction at the same bias, so the
+stages keep their gain and lose the Miller load. Twice the first cut's current on loads of two
+thirds the value gave the chain a time constant up to o3 of 54 ps at tt and a limiter gain of 153,
+124 and 184 at tt, slow and fast (ac, full run of revision 9dded0a), against 97 ps in the first
+cut.
 
 Each stage's load supply comes through its own sg13_hv pMOS header (300 µm, about 27 mV drop)
 with 0.6 pF of MIM decoupling. The headers are off in power-down, which keeps the c2c clamp from

@@ -22,15 +22,16 @@ case below has the test or run that shows it, or stands on the pending list in
      - Centre-tapped tank (a lumped model of the kit's inductor3) across Nx = 1 units, bases biased
        through the centre tap, one level near twice the step. The base resistance of the units
        limits the loaded Q, so the bases see 0.75 (slow) to 0.82 (fast) of the EMF in the link runs, not 0.9.
-     - ``link`` prints ``base_ratio`` and ``threshold_fraction`` at every corner (rows
-       ``base_amplitude`` and ``one_level``). The .ac sweep over 45 to 55 GHz at three corners is
-       pending (``input_ac_sweep``).
+     - ``link`` prints ``base_ratio`` and ``threshold_fraction`` at every corner (row
+       ``one_level``); ``ac`` sweeps input and extracted core over 47.5 to 52.5 GHz at three
+       corners (row ``base_amplitude``).
    * - DR-2
      - At 16.7 uA a unit the detector sits 10 to 10.5% under the square-law formula.
      - serious
      - Nx = 1 units at 10.5 uA, no resistor in the base path.
      - ``tests/test_square_law.py`` prints each input's error at tt (limit 10%) and at slow and
-       fast for information.
+       fast for information. With the cascodes and stage 1 on the load node the error at 2 mV is
+       10.06%, a listed miss (pending ``square_law_typical``).
    * - DR-3
      - The detector node pole with every load is 3.6 to 4.9 GHz, not 6 GHz, and an off-centre one
        level at slow turns it into 70 to 100 ps of edge skew.
@@ -38,8 +39,8 @@ case below has the test or run that shows it, or stands on the pending list in
      - PTAT detector current, so the one level and t follow temperature together. The pole is
        counted with the units, the stage-1 Miller load, the DAC and the wires.
      - ``link`` prints ``latency_rise_ps`` and ``latency_fall_ps`` apart and ``jitter_pp_ps`` at
-       every corner. The pole at slow and the jitter at one step of residual are pending
-       (``detector_pole``, ``jitter_with_residual``).
+       every corner; ``ac`` prints the detector's time constant (row ``detector_pole``); see RR-1
+       for the residual.
    * - DR-4
      - The c2c clamp pulls the stage-3 collectors to vss in power-down, and their loads draw 0.4 to
        2.6 mA from vcc.
@@ -59,8 +60,10 @@ case below has the test or run that shows it, or stands on the pending list in
      - serious
      - Unary top bits, a permanent half unit so that code 32 is balanced, and an extra half step
        while searching so that the search rounds.
-     - ``dac`` prints the largest step error and the 31-to-32 carry error at every corner and over
-       20 seeds at slow and fast; ``offset`` runs 20 seeds at slow and fast.
+     - ``dac`` prints the largest step error and the 31-to-32 carry error at every corner, and
+       ``dacmm`` the mean step and the carry over 20 seeds at slow and fast (rows
+       ``dac_carry_error_mismatch`` and ``dac_step_mismatch``, the latter missed); ``offset`` runs
+       20 seeds at slow and fast.
    * - DR-7
      - The trim register is unknown from power-up until the first search, so the reset test sees
        six unknown outputs.
@@ -88,16 +91,19 @@ case below has the test or run that shows it, or stands on the pending list in
        sits 0.8 mV from a code boundary loses its MSB in one wake of about 44, and ends 1.55 mV off.
        Transient noise is silent in ngspice, so ``offset`` cannot see it.
      - serious
-     - Not built yet. Sampling data through a slow low-pass and a Schmitt gate while searching, or
-       a longer decision per bit, is the candidate. Both cost wake time.
-     - Pending (``calibration_decision_noise``).
+     - The search reads an averaged decision: data through an rppd-and-MIM low-pass of about 3 ns
+       and a Schmitt gate on vddl, while search is high (see RR-2).
+     - ``offset`` adds a seeded noise current sized by ``noise`` at each corner (rows
+       ``offset_residual`` and ``offset_noise_window``); ``c2c`` checks the average (rows
+       ``c2c_decision_errors`` and ``c2c_decision_delay``).
    * - R-2
      - Bit errors and jitter are held on the schematic, and once the core is drawn only one row of
        the extracted configuration would see its wiring.
      - serious
      - The extracted configuration must run ``link`` with the extracted core and hold both
        ``bit_errors`` and ``jitter`` at three corners. Schematic runs keep estimated wire loads.
-     - Pending (``extracted_link_rows``) until the core is drawn.
+     - Every bench of ``signoff/naktu.toml``, ``link`` included, simulates the extracted core
+       (the core's layout key), so ``bit_errors`` and ``jitter`` hold on it at three corners.
    * - R-3
      - The level, jitter and noise budgets leave out the residual offset. At fast a +1.5 mV residual
        leaves 0.6 mV against 0.4 mV rms; at slow a -1.5 mV residual gives t = 0.21.
@@ -105,12 +111,77 @@ case below has the test or run that shows it, or stands on the pending list in
      - The detector current was raised so that R_L I_0 is 60 mV (R_L = 360 ohm) and the one level
        at 30 mV is near 6 mV at tt. The budget of t and Q with the residual at every corner is
        still open.
-     - ``offset`` prints ``one_level_mv`` for every mismatch sample. ``link`` on the offset seeds at
-       slow and fast is pending (``link_with_residual``).
+     - ``offset`` prints ``one_level_mv`` for every mismatch sample, and ``linkres`` runs the link
+       with the threshold 1.5 mV either side of the calibrated one at slow and fast (see RR-1).
    * - R-4
      - One reference unit feeds all detector bases, so its 10% area draw moves I_0 and the one
        level by 10% where no bench looks.
      - moderate
      - The reference diode is 16 separate unit instances, and so is every leg of the PTAT core.
      - ``offset`` prints ``one_level_mv`` for each of the 20 samples at slow and fast (row
-       ``offset_one_level``).
+       ``offset_one_level``). With the PTAT-squared detector current the row misses at fast
+       (9.69 mV against 7.9 mV) and stands in ``signoff/pending``.
+
+Second review
+-------------
+
+After the first cut was simulated, the plan was revised and reviewed again, by calculation from
+the kit's model cards against the first cut's link and offset runs. Its findings are RR-1 to
+RR-5. Figures below are from the runs that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - RR-1
+     - At slow the detector node's time constant was 76 ps, so a residual of +1.5 or -1.5 mV moves
+       the rise-fall skew by about 85 ps either way, on top of 54 ps of systematic skew.
+     - critical
+     - Common-base cascode units between the detector collectors and R_L, the DAC steered into
+       the cascodes' emitters, the limiter's C_bc neutralised and its current doubled. The
+       systematic skew was cut (see the design failures, Residual offset and skew). The residual
+       rows still miss after three recorded attempts and stand in ``signoff/pending``.
+     - ``linkres`` at slow and fast with ``residual_mv`` = +1.5 and -1.5 (rows
+       ``bit_errors_residual`` and ``jitter_residual``); ``ac`` prints the detector's time
+       constant (row ``detector_pole``, 35 ps at slow).
+   * - RR-2
+     - A binary search ends on one side of the null, and each search bit was one sample of data,
+       so decision noise moved the result.
+     - high
+     - The permanent half unit steered only while searching makes the search round (first cut),
+       and the search reads the averaged decision, an RC of about 3 ns and a Schmitt gate.
+     - ``offset`` cases with the untrimmed offset planted 0.02 mV under and over the boundary at
+       2.5 steps (rows ``offset_round_under``, ``offset_round_over`` and their ``_place`` rows);
+       ``offset_residual`` over 20 seeds at slow and fast with the noise in.
+   * - RR-3
+     - With PTAT detector current the '1' level goes as 1/T against a flat 3 mV step; the locked
+       corners pair ss with cold and hide it, and at ss, 85 C the threshold passes 0.67 of it.
+     - high
+     - Detector current PTAT squared over rppd from a translinear cell, limiter tails PTAT, the
+       DAC current V_BE/R plus dV_BE/R over rppd.
+     - ``bias`` (row ``idet_scale``), ``dac`` and ``dacmm`` (rows ``dac_step`` and
+       ``dac_step_mismatch``); ``make crossings`` runs every block's shortest bench at the
+       crossed corners and the link at (ss, 85 C, 1.43 V) and (ff, -20 C) with +1.5 and -1.5 mV,
+       recorded in doc/corners.rst.
+   * - RR-4
+     - (a) A bench of the core alone has no dc path to the main bases. (b) The drawn base wiring
+       has inductance that no netlist holds.
+     - medium
+     - ``core.sp`` wraps the extracted core with ``naktu_input`` and the 50 ohm source;
+       ``naktu_input`` holds a lumped feed inductance of 6 pH a side, estimated from the drawn
+       Metal5 spines (doc/layout.rst).
+     - Row ``core_one_level`` of ``signoff/naktu_core.toml``; ``make feed-sweep`` runs ac at
+       three corners and the link at tt with 3 and 9 pH, recorded in doc/layout.rst.
+   * - RR-5
+     - The 150 CPU-minute total holds only if each bench meets its cap, and a looser step both
+       saves time and moves the '1' level.
+     - medium
+     - Noise samples of 100 ps from run to the last decision only; the link's step policy set in
+       ``benches/link.inc`` and checked against half the step; selft=0 only on units whose
+       dissipation makes no difference, with the reason beside them.
+     - ``make link-halfstep``; the README's table of each bench's CPU minutes.

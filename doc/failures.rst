@@ -92,16 +92,11 @@ Operating points of bias and DAC together
   In batch mode ngspice runs the netlist's analyses again after a control section when the deck
   has .meas lines. Fix: the DAC bench measures in the control section.
 
-Open
-----
-- The DAC still sits on detp and detn in naktu_afe until its instance there moves to colp and
-  coln.
-- The c2c's largest thin-oxide voltage at fast is 1.34 V, from 50 to 80 mV of undershoot below vss
-  on two internal nodes for a few picoseconds.
-- With the headers following en, the c2c clamp (run low) pulls its gate nodes toward vss through
-  the 200 ohm stoppers while stage 3 is powered, for the 50 ns between en and run. No row fails on
-  it, but stage 3 sits clamped and draws extra current in that window. Releasing the clamp with
-  bias_ok, or clamping behind the stage-3 loads only in power-down, is the candidate.
+The DAC on the detector loads
+  The DAC sat on detp and detn and added about 37 fF to each load node, against 15 fF planned.
+  Fix: it steers into colp and coln, the cascodes' emitters, where the cascode's 1/g_m of about
+  130 ohm sees it in place of R_L.
+
 CML-to-CMOS stage, decision and offset bench
 --------------------------------------------
 
@@ -168,16 +163,13 @@ The first offset bench read the trip where data rose on one slow ramp. The chain
 such a ramp, by 0.66 mV at 0.375 mV/ns at slow, and at tt by 0.51, 0.25 and 0.16 mV at 0.375, 0.094
 and 0.0375 mV/ns, so the single-ramp trip sat high. Fix: each trip is the mean of the crossing on a
 rising and a falling ramp, which at tt agrees within 0.002 mV over those three rates.
-Open
-----
-- The DAC adds about 37 fF to each detector node, against 15 fF planned, because every switch
-  must stay in triode to hold its sink's drain voltage.
-- The DAC step comes from iref and does not track rppd, so the resistor corners alone move it
-  about 10%. The step row fails at slow over mismatch. An idac that tracks rppd is the fix.
-- Jitter at slow is 77.7 ps against 100 ps (link at slow, schematic). Split by edge, rising edges
-  arrive 661 to 681 ps after the envelope and falling edges 603 to 622 ps, so about 55 ps is a
-  systematic rise-fall skew (threshold position, c2c edge mismatch of 17.9 ps) and about 20 ps a
-  spread with run length. The skew is the part to cut before residual offset is added to it.
+Rise-fall skew at slow
+~~~~~~~~~~~~~~~~~~~~~~
+In the first cut, jitter at slow was 77.7 ps (link at slow, schematic): rising edges came 661 to
+681 ps after the envelope and falling edges 603 to 622 ps, a systematic skew of about 55 ps and
+20 ps of spread with run length. The skew came from the square-law envelope, which rises slowly
+near its top and falls slowly near its bottom, filtered by the detector pole (76 ps at slow) and
+the limiter's poles. Fix: see Residual offset and skew below.
 
 Drawn core
 ----------
@@ -192,10 +184,155 @@ that the input match was sized for, which would have moved the tank's resonance 
 and the main pair's centroid stays at the centre because B mirrors A. The bases now carry
 12.3 fF a side (extracted, this revision).
 
-Open
-~~~~
-- With the feed inductance that the drawn spines give (about 6 pH a side, in place of the
-  20 pH that ``naktu_input`` holds), the core bench gives 4.55 mV at slow against the row's
-  4.8 mV (hand runs on the extracted core, see Feed inductance in Drawn core). The coupling capacitor alone
-  reaches 4.79 mV at best, so the input match has to be retuned for the 12 fF of base wiring
-  before its feed inductance is lowered to the drawn value.
+Input match detuned by the drawn base wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the feed inductance that the drawn spines give (about 6 pH a side, in place of the 20 pH
+first assumed), the core bench gave 4.55 mV at slow against the row's 4.8 mV (hand runs on the
+extracted core), and the 12 fF of base wiring a side detuned the match that was sized for the
+units alone. The coupling capacitor alone reached 4.79 mV at best. Fix: with the 439 ohm loads,
+a 7 um square coupling capacitor (74 fF, an L-match with the tank) and 6 pH of feed, the core
+bench gives the '1' levels in doc/layout.rst.
+
+Corners, residual offset and the extracted core
+-----------------------------------------------
+
+Residual offset and skew (bit_errors_residual, jitter_residual; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the threshold 1.5 mV off the calibrated one, the '1' level at slow (about 5.9 mV) is crossed
+at 0.25 or 0.76 of its height, and the edge that meets the envelope near its flat end comes late by
+the detector's time constant times the log of the ratio. The limiter then passes an '1' or a '0'
+of only about 1.4 mV, which its gain of about 125 at slow does not saturate, and the c2c's delay
+grows for the smaller swing. Three attempts, each measured at slow with 30 mV:
+
+1. Cascode units between the detector collectors and R_L, the DAC moved to the cascode emitters,
+   the stage-1 to stage-3 C_bc neutralised by cross-coupled units, and 600 uA a limiter stage.
+   Without residual the o3 skew fell to about -8 ps at slow and -2 ps at fast and jitter to 37 and
+   43 ps (link runs on the schematic, dev runs). With -1.5 mV at slow the c2c turned the
+   detector's and stage 1's 40 to 60 ps of skew into -222 to -290 ps at data, with 15 bit errors.
+2. Stages 1 and 2 on 667 ohm, for a limiter gain above 100 at every corner (CI run of the
+   revision before the trim DAC moved to colp, extracted core): 34 bit errors and 1237 ps of
+   jitter at slow with +1.5 mV; 0 bits and 62 ps at fast.
+3. Stage 3 on 667 ohm as well (schematic, slow, dev runs, not committed): jitter 130.2 ps with
+   +1.5 mV and 97.9 ps with -1.5 mV, against 144.6 ps with +1.5 mV on 500 ohm, no bit errors in
+   either. Split by stage at +1.5 mV, the detector and stage 1 already give 49 ps of skew, the
+   limiter adds 22 ps and the c2c 46 ps. It was not taken: the row still misses, and the larger
+   swing moves the c2c's input common mode by 50 mV, away from where its thin-oxide and edge
+   rows were closed.
+
+The rows stay in ``signoff/pending`` with the figures of the extracted run in the README. What
+is left is the c2c's dependence of delay on swing and the detector's own skew, which only a
+shorter detector time constant (a smaller R_L with more current, or a zero in stage 1) reduces.
+
+Detector time constant at slow on the extracted core (detector_pole; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The plan asks for at most 35 ps at slow. The cascodes took the 71 fF of unit collectors off the
+load node, which leaves two poles: R_L with the load node's own capacitance, and the cascodes'
+1/g_m (about 150 ohm at slow) with colp. Attempts, ac at slow on the extracted core:
+
+1. The DAC on detp and detn, as in the first cut: 47.1 ps (CI run of that revision).
+2. The DAC on colp and coln, where the cascode's 1/g_m sees its switches: 36.25 ps. The
+   extracted colp carries 41 fF of wiring (22 fF to vss, 12 fF to idet), which with the units'
+   71 fF and the DAC's switch drains sets the second pole.
+3. The DAC's steering switches at 2 um in place of 4 um in two fingers: 35.42 ps, with the DAC
+   step at slow 0.703 mV and the carry error 0.045 mV (dac bench, schematic). 1 um switches gave
+   34.37 ps, but the sinks left saturation at slow: a mean step of 0.675 mV and a carry error of
+   0.187 mV, so 2 um was kept.
+
+Square law 0.06% outside its bar at 2 mV (square_law_typical; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The square-law pytest finds the detector 10.06% under the formula at 2 mV and 9.48% at 20 mV
+(tt). Splitting the 20 mV case, the pair's own collector current is 9.0% under it (nf = 1.018,
+r_E, high injection), the cascodes lose 0.13%, and stage 1's base current, which moves with its
+input, takes about 0.5% off the load node. Attempts (tt, runs of the test's deck):
+
+1. Nx = 1 units at 10.5 uA in place of 16.7 uA a unit (design review DR-2), which took the error
+   from 10 to 10.5% to about 9% before the cascodes and stage 1 were on the load node.
+2. Four cascode units a side in place of two, for a lower density: -10.06% at 2 mV, unchanged.
+3. 9.5 uA a unit (the reference at 152 uA): -9.69% at 2 mV and -9.09% at 20 mV, inside the bar.
+   Not taken: it lowers the '1' level by 10%, or with R_L raised to keep it, lengthens the
+   detector time constant by 10%, and both rows above already miss.
+
+The pytest case stays in as a listed miss (an expected assertion failure, strict, so that a pass
+fails it too).
+
+Active operating point at slow with the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ac bench's operating point of the whole active receiver failed at slow once the core was
+extracted: gmin stepping, source stepping and the transient operating point each stalled in
+the bias block's PTAT core, after 6 minutes. The extracted netlist carries the core's units with
+self-heating on (the layout holds no selft) and the 38 tied-off edge units. The schematic found
+the same point in 7 s. Nodesets on the PTAT core alone did not help. Fix: the ac and noise
+benches seed the afe's block nets with the schematic's operating point at slow (.nodeset), and
+the extracted run converges in 9 s.
+
+One level over mismatch at fast (offset_one_level; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Over the 20 seeds the offset bench's '1' level spans 4.80 to 6.95 mV at slow and 6.74 to 9.69 mV
+at fast (full run of revision 9dded0a, extracted core), against 4.8 to 7.9 mV. Without mismatch
+the link gives 5.40 mV at slow and 7.56 mV at fast. Two things add up: the PTAT-squared current
+and the fast corner's higher base ratio (1.02 against 0.88 at slow) put the fast level 40% above
+the slow one, and the detector current spreads by 8.6% (tt) and 10.8% (fast) of sigma over
+mismatch (doc/bias.rst, Mismatch: the pg mirror first, then the translinear cell's units), which
+moves each seed by up to 28%. No attempt has been made yet: it needs that spread narrowed (larger
+pg mirror devices and more translinear units, both named in doc/bias.rst) and the level centred
+between the corners (R_L or the base ratio at fast). The row stands in ``signoff/pending``.
+
+Offset seeds that stopped at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the extracted core, three of the 20 fast seeds (2, 3 and 14) stopped with 'timestep too
+small' in a stage-3 unit, at 225 ns where the bench switches the DAC to code 32 and at 276.5 ns
+where the last trip ramp ends (full run of revision 9dded0a). Fix: trtol 5 in place of 7. Seeds
+2 and 14 then run, with residuals of 0.017 and 0.023 mV, within 0.001 mV of gear's, at about 15%
+more time.
+
+Power-down current with a 0.7% margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The sleep bench at fast gives 1.99 uA against 2 uA, 1.10 uA of it from vcc, where the first cut
+drew 0.03 uA (full run of revision 9dded0a; the schematic gives the same in an operating point).
+The neutralising units have their base and emitter on one stage's input and their collector on
+its opposite output. In power-down the c2c clamp holds the stage-3 outputs at vss, so from vcc
+through R_L, the stage-1, stage-2 and stage-3 neutralising units (each a forward C-B junction
+between a higher input and a lower output) and the clamp there is a path of three junctions in
+series, about 0.27 uA in each unit at 85 C and 1.58 V. The row still holds. Clamping the c2c
+inputs to each other rather than to vss, or off in power-down, would break the path; not tried
+yet.
+
+CPU time (link_cpu, offset_cpu, ci_cpu; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The full run of revision 9dded0a took 256 CPU-minutes against 150, a link run 9.3 CPU-minutes
+against 6 and an offset sample about 1.5 against 1. The link's cost is per time point: about
+40,000 points in the 51 ns of carrier, and each Newton iteration evaluates about 210 PSP MOS
+(about 12 us each), 220 VBIC npn (about 6.6 us; 5.3 with selft=0) and 8 rppd. What was tried,
+each on a link run:
+
+1. Trapezoidal steps in place of gear: about half the points for the same '1' level.
+2. trtol 20 (xtrtol) with abstol 100 pA: 7% fewer iterations, the '1' level within 0.05%;
+   ``make link-halfstep`` checks the step (below).
+3. selft=0 on every unit whose dissipation makes no difference (the detector's, the reference's,
+   the cascodes', the neutralising units' and the bias block's); the extracted core loses it,
+   since the layout carries no selft.
+4. KLU with a start from zero and the supplies ramping (uic), which avoids the operating point
+   where KLU once failed: 557.8 against 557.3 CPU-seconds at tt, no gain (extracted decks of
+   revision 9dded0a, outside the project).
+
+For the whole run: the DAC's 40 mismatch seeds move from the 64-code walk to a five-code bench
+(dacmm), about a third of the time, and the noise bench no longer stalls for 16 minutes in its
+operating point at fast. The 38 tied-off edge units of the drawn core cost each run their
+device evaluations; they are kept, because they are the array's matching ring.
+
+Link at half the step
+~~~~~~~~~~~~~~~~~~~~~
+``make link-halfstep`` (revision 9dded0a, extracted core, tt): one level 6.386 mV with the step
+policy and 6.458 mV with half the step (+1.11%), jitter 7.15 and 7.09 ps (-0.06 ps), rise and
+fall latencies within 2.6 ps, no bit errors in either. The policy stays.
+
+DAC step over mismatch (dac_step_mismatch; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The new row takes the mean step over the 20 seeds at slow and fast (``signoff sim
+signoff/naktu.toml dacmm --corner slow,fast --samples 20``, this revision, schematic): 0.647 to
+0.771 mV at slow (sigma 0.027) and 0.685 to 0.840 mV at fast (sigma 0.040), four seeds outside
+0.675 to 0.825 mV. The carry error holds (0.208 mV worst). The spread is idac's (3.6% sigma at tt,
+4.3% at fast in the bias block's seeds, doc/bias.rst), on a slow corner that sits 6% under the
+nominal 0.75 mV. No attempt has been made yet: eight units a side in xq_dac's copy (named in
+doc/bias.rst) and a larger reference diode for the DAC are the candidates, and the slow corner's
+step needs centring.

@@ -21,33 +21,36 @@ from the GDS of this revision.
 Floorplan
 ---------
 
-The block is 74.0 µm wide and 100.6 µm high (7447 µm²). From the bottom up it holds:
+The block's area is 7630.9 µm² (signoff's figure). From the bottom up it holds:
 
-- the stage-1 tail: seven sg13_hv nMOS (4 µm by 1 µm), the itl1 diode in the middle and three
+- the stage-1 tail: thirteen sg13_hv nMOS (4 µm by 1 µm), the itl1 diode in the middle and six
   mirror units either side, on a tapped vss rail;
 - the array: 10 by 10 npn13G2 units at a pitch of 7.2 µm by 7.6 µm, whose outer ring of 36
   units carries no signal;
 - the collector buses colp, idet and coln (Metal4);
 - the cascode row, X cp cp cn cn X, with the outer two tied off like the edge units;
-- the loads: the R_L halves interleaved p n n p in the middle, the stage-1 loads outside them,
-  and the vcc and vh1 rails on their far ends.
+- the loads: the R_L halves interleaved p n n p in the middle, the stage-1 loads (667 Ω, 2 µm
+  by 4.9 µm, also as two bars) outside them, lifted 1.2 µm, and the vcc and vh1 rails on their
+  far ends.
 
-Each R_L (375 Ω, 2 µm by 2.63 µm) is drawn as two 1 µm bars in parallel, so that the two loads
+Each R_L (439 Ω, 2 µm by 3.13 µm) is drawn as two 1 µm bars in parallel, so that the two loads
 can be interleaved. LVS merges the parallel bars back into one device of the schematic's size.
 
 Common centroid
 ---------------
 
 The inner 8 by 8 units are placed as below, top row first. R is the reference diode, A and B are
-the main units on bp and bn, D is the dummy, and a and b are the stage-1 units on detp and detn.
+the main units on bp and bn, D is the dummy, a and b are the stage-1 units on detp and detn, and
+p and q the units that neutralise stage 1's collector-base capacitance (base and emitter on
+detp or detn, collector on the opposite stage-1 output).
 
 ::
 
     D A R D D R B D
     R A A D D B B R
     D A A R R B B D
-    R D a b a b D R
-    R D b a b a D R
+    R D p a b q D R
+    R D q b a p D R
     D A A R R B B D
     R A A D D B B R
     D A R D D R B D
@@ -57,7 +60,8 @@ For the main pair this holds for A and B together, which is the group whose curr
 cancels. B mirrors A, and each phase keeps to the two columns beside its own base spine. We
 traded a finer interleave of the main units for this, because a spread-out main pair needs a
 base line in every column, and the first version drawn that way put about 100 fF on each base
-(see the design failures). The stage-1 units form a checkerboard in the two centre rows. The
+(see the design failures). The stage-1 units form a checkerboard in the two centre rows, with the neutralising units
+beside them. The
 script checks the symmetry, the group sizes and that every main unit sits beside its spine
 before it draws anything.
 
@@ -70,9 +74,10 @@ Net           Route
 bp, bn        A Metal5 spine, 1 µm wide and 53 µm long, between the two columns of each
               phase. Each base steps across on a Metal2 stub and up a via stack. The port
               label is at the middle of the spine, where the input network lands.
-colp, coln,   A Metal3 track for each in every inner column, with colp and coln mirrored about
-idet          the unit centre, up to the three Metal4 buses above the array. Every column has
-              the same three tracks, so colp and coln are wired alike.
+colp, coln,   A Metal3 track for each, at the same place in every inner column, with colp and
+idet          coln mirrored about the unit centre, up to the three Metal4 buses above the
+              array. A track runs only where its column has a unit on that net, because every
+              micron of colp adds to the cascodes' emitter pole.
 vss           A Metal2 emitter rail along every row, tied at both ends to vertical straps that
               also carry the tail's sources. Each unit's own substrate ring is contacted and
               tied to its row's rail.
@@ -96,11 +101,12 @@ kit's KLayout DRC, LVS with netgen after Magic's extraction, the extraction of c
 corners tt, slow and fast. No locked limits file exists for this block, so the row and the
 corners are the configuration's own. The corners are copied from the receiver's limits.
 
-LVS reads ``build/gds/naktu_core.spice``, which is ``spice/naktu_core.spice`` with its estimated
-wire loads (the kit's cparasitic) left out by the ``layout`` target, because the extraction
-replaces them and LVS refuses them as ideal elements. Every device is still compared. The
-36 edge units and the two tied-off cascode-row units have all terminals on vss, so LVS drops
-them, and the extracted netlist keeps them.
+LVS compares the drawn core with ``spice/naktu_core.spice``, which holds no estimated wire
+loads: the extraction gives them. The 36 edge units and the two tied-off cascode-row units have
+all terminals on vss, so LVS drops them, and the extracted netlist keeps them (38 npn13G2 that
+carry nothing but still cost each simulation their device evaluation). The extracted units carry
+no selft, so every core unit simulates with self-heating on, where the schematic turns it off for
+the units whose dissipation makes no difference.
 
 ``benches/core.sp`` wraps the extracted core with ``naktu_input`` and a 50 Ω source a side. The
 main bases get their dc through the tank's centre tap. Bench sources feed idet (168 µA at 27 C,
@@ -117,65 +123,64 @@ to detp. LVS catches it as both loads off in width (3 µm on detp, 1 µm on detn
 Results
 -------
 
-From ``signoff run signoff/naktu_core.toml`` on this revision (SIGNOFF PASS):
+From ``signoff run signoff/naktu_core.toml`` in the full run of revision 9dded0a (SIGNOFF PASS):
 
 ==========================  ==================================================================
 Check                       Result
 ==========================  ==================================================================
 DRC (KLayout, main and      no violation; density rules not run (not a finished tile),
 extra rules)                antenna rules not run
-LVS                         74 devices and 13 ports match
-Area                        7446.6 µm²
-Wiring capacitance          258.6 fF in all, capacitance only
+LVS                         every device and port matches
+Area                        7630.9 µm²
+Wiring capacitance          232.4 fF in all, capacitance only
 Planted fault               caught by LVS
 ==========================  ==================================================================
 
-Wiring capacitance of each net in the extracted netlist, to ground and every other net:
+Wiring capacitance of each net in that run's extracted netlist, to ground and every other net
+(summed from its capacitors by a script outside the project):
 
 =======  ========  ===========================================================
 Net      fF        Largest parts
 =======  ========  ===========================================================
-bp       12.3      9.5 to vss, 1.1 to colp, 0.9 to coln
-bn       12.3      9.5 to vss, 1.2 to colp, 0.8 to coln
-colp     69.0      32.4 to vss, 22.2 to idet, 7.7 to coln
-coln     68.2      32.3 to vss, 21.8 to idet, 7.7 to colp
-detp     14.1      4.1 to vss, 2.9 to detn, 2.4 to e1, 1.2 to o1p
-detn     14.1      4.3 to vss, 2.9 to detp, 2.5 to e1, 1.3 to o1n
-o1p      12.2      3.7 to vss, 2.3 to e1, 2.3 to o1n
-o1n      12.1      3.5 to vss, 2.3 to o1p, 2.0 to e1
-e1       21.2      7.5 to vss
-idet     89.5      39.1 to vss, 22.2 to colp, 21.8 to coln
+bp       11.8      9.6 to vss, 1.0 to colp, 0.5 to coln
+bn       11.6      9.6 to vss, 1.1 to colp, 0.5 to idet
+colp     41.3      21.6 to vss, 12.4 to idet, 2.9 to coln
+coln     50.8      26.0 to vss, 17.7 to idet, 2.9 to colp
+detp     13.2      4.9 to vss, 1.9 to detn, 1.4 to e1
+detn     12.9      5.0 to vss, 1.9 to detp, 1.5 to o1n
+o1p      11.7      4.2 to vss, 2.4 to o1n, 1.2 to detp
+o1n      11.8      3.9 to vss, 2.4 to o1p, 1.5 to detn
+e1       17.2      9.2 to vss, 2.2 to itl1, 1.4 to detp
+idet     80.7      44.5 to vss, 17.7 to coln, 12.4 to colp
 =======  ========  ===========================================================
 
-The core bench (``core.sp``) at each corner, extracted core in the configuration's runs, and
-the schematic from ``signoff sim signoff/naktu_core.toml core --corner C --schematic``:
+coln carries more than colp because the dummy's 20 units spread over more columns than the main
+pair's. colp is the cascodes' emitter node, and its wiring sets part of the detector's second pole
+(see the design failures, Detector time constant).
 
-======  ==================  ====================  ==================  ====================
-Corner  One level, extr.    Base / EMF, extr.     One level, schem.   Base / EMF, schem.
-======  ==================  ====================  ==================  ====================
-tt      5.76 mV             0.977                 6.29 mV             1.017
-slow    4.86 mV             0.895                 5.53 mV             0.950
-fast    6.71 mV             1.061                 6.82 mV             1.068
-======  ==================  ====================  ==================  ====================
+The core bench (``core.sp``) on the extracted core, with ``naktu_input`` (7 µm coupling
+capacitors, 6 pH of feed a side), in the same run; row ``core_one_level``, 4.8 to 7.9 mV:
 
-The drawn core loses 8 to 12% of the '1' level at tt and slow, and nearly all of it comes from
-the base amplitude, since the level goes as its square. The 12 fF of base wiring a side detunes
-the input match, which was sized for the units alone. Slow keeps 1.3% of margin.
+======  ==================  ====================
+Corner  One level           Base / EMF
+======  ==================  ====================
+tt      6.23 mV             0.939
+slow    5.36 mV             0.869
+fast    7.11 mV             1.012
+======  ==================  ====================
 
 Feed inductance
 ---------------
 
-The lumped feed inductance in ``naktu_input`` (20 pH a side) stands for the drawn base wiring.
-From the drawn routes we estimate about 6 pH a side. Each half of a spine is 26.6 µm of Metal5,
-1 µm wide and 0.49 µm thick, which by the usual straight-bar formula
+``naktu_input`` holds 6 pH a side for the drawn base wiring. Each half of a spine is 26.6 µm of
+Metal5, 1 µm wide and 0.49 µm thick, which by the usual straight-bar formula
 L = 0.2 l (ln(2l/(w + t)) + 0.5) nH (l in mm) is 21.7 pH, or 0.82 pH/µm. The units tap the
 spine at 11.4, 19.0 and 26.6 µm from the feed point (two, two and one a half), so the current
 that reaches the far taps is small and the spine acts as 7.2 µm of line, 5.9 pH. The ten stubs
 and via stacks (about 2.6 pH each) add 0.3 pH in parallel. The wire from the input network to
 the middle of the spine belongs to the level above and is not counted.
 
-With 6 pH in place of 20 pH, runs of ``core.sp`` by hand on the extracted core (outside the
-project, with only Lfeedp and Lfeedn edited) gave 5.30 mV at tt, 4.55 mV at slow and 6.06 mV at
-fast, so slow falls under the row's 4.8 mV. At slow with 6 pH, coupling capacitors of 4.5 to
-8 µm square gave at most 4.79 mV (5 µm), so the coupling capacitor alone does not restore it.
-The configuration keeps ``naktu_input`` as it is, with 20 pH.
+``make feed-sweep`` reruns ac at three corners and the link at tt with 3 and 9 pH, each in a
+copy of the project (revision 9dded0a, extracted core):
+
+FEED_TABLE

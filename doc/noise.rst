@@ -34,40 +34,45 @@ groups.
 The rppd loads must make noise in ``.noise``, and the kit's poly resistors are a known trap there.
 The bench computes what the two loads' thermal noise should give at the detector output, 4kT/R_L
 through the node's own impedance over the band, and the row ``noise_load_thermal`` holds the
-ratio of the simulated to the expected value between 0.9 and 1.1. It is 0.990 at every corner;
-the 1% under 1 is the part of R_L that the node's impedance does not see.
+ratio of the simulated to the expected value between 0.9 and 1.1. It is 0.995 to 0.996 at the three corners (runs below);
+the rest under 1 is the part of R_L that the node's impedance does not see.
 
 Results
 -------
 
-Schematic runs of the noise bench at the three corners, no mismatch:
+Runs of the noise bench at the three corners on the extracted core, no mismatch: tt and slow
+from the full run of revision 9dded0a, fast from the same deck without the nodeset that stalled
+its operating point there (run outside the project; the next revision dropped the nodeset):
 
 =============================================  ======  ======  ======
-Figure (noise bench, schematic)                tt      slow    fast
+Figure (noise bench, extracted core)           tt      slow    fast
 =============================================  ======  ======  ======
-Detector output, 1 MHz to 100 GHz (mV rms)     0.614   0.548   0.694
-Detector output, limiter band (mV rms)         0.271   0.239   0.307
-Limiter output over its gain (mV rms)          0.297   0.266   0.334
-Detector output, decision band (mV rms)        0.052   0.044   0.060
-Limiter output over its gain, decision band    0.058   0.050   0.067
-Density at 100 MHz (nV/rtHz)                   5.80    5.47    6.15
-Limiter noise bandwidth (GHz)                  2.89    2.53    3.32
+Detector output, 1 MHz to 100 GHz (mV rms)     0.887   0.773   1.042
+Detector output, limiter band (mV rms)         0.437   0.372   0.522
+Limiter output over its gain (mV rms)          0.462   0.399   0.546
+Detector output, decision band (mV rms)        0.059   0.049   0.073
+Limiter output over its gain, decision band    0.066   0.055   0.081
+Density at 100 MHz (nV/rtHz)                   6.59    5.95    7.42
+Limiter noise bandwidth (GHz)                  4.66    4.04    5.36
 Decision average noise bandwidth (MHz)         80.2    66.8    97.6
-Limiter gain at low frequency                  103.7   85.1    122.1
-Detector node impedance (ohm)                  374     406     341
-Offset bench noise, 100 ps samples (nA rms)    1244    1136    1403
-Loads' noise over 4kT/R_L                      0.990   0.990   0.990
+Limiter gain at low frequency                  142.9   116.1   171.9
+Detector node impedance (ohm)                  435     473     397
+Offset bench noise, 100 ps samples (nA rms)    1166    1030    1397
+Loads' noise over 4kT/R_L                      0.996   0.995   0.996
 =============================================  ======  ======  ======
 
-The comparator sees 0.27 to 0.33 mV rms, a little under the 0.4 mV that the plan assumed. The
-decision average takes this to 0.050 to 0.067 mV rms, inside the 0.07 mV of the plan. That is a
+The comparator sees 0.40 to 0.55 mV rms, around the 0.4 mV that the plan assumed, since the
+limiter's band is now wider (4 to 5.4 GHz). The decision average takes this to 0.055 to 0.081 mV
+rms, against the plan's 0.07 mV at fast. That is a
 linear estimate. The comparator passes only the sign of its input, and the average of a sign
 differs from the average of the noise itself. For Gaussian noise with an exponential correlation
 much shorter than the average, the sign spreads about 4% more once referred back to the input.
 The offset bench measures the effect on the residual directly.
 
-Main contributors at the limiter output, referred to the detector output, from the tt run (slow
-and fast rank the same within 2 points):
+Main contributors at the limiter output, referred to the detector output, from a schematic run at
+tt while the c2c decision was designed (an earlier revision, with the DAC on detp and 375 ohm
+loads; slow and fast ranked the same within 2 points). The extracted core's devices are numbered,
+so in its runs they fall into one group, and this split was not repeated:
 
 =========================================  =========  =============
 Group (noise bench, tt, schematic)         mV rms     share of power
@@ -96,7 +101,8 @@ interpolation between them, from run to the last decision. Independent samples o
 time T apart have a one-sided density of 2 sigma^2 T at low frequency, so the bench takes sigma
 from the current density that the decision average sees (the limiter-output noise referred to a
 current at detp, averaged over the decision band): sigma = sqrt(S / (2 T)). The bench holds the
-three values of the table and picks one by the corner's supply, and it fails on any other supply.
+three values of the table above and picks one by the corner's supply, and it fails on any other
+supply.
 The interpolation rolls the injected density off near 3 GHz, close to the limiter's own band, so
 the comparator sees slightly less wideband noise in the offset bench than in the chip, while the
 part that the decision average passes is matched.

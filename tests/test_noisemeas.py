@@ -27,7 +27,20 @@ def totals(devices, generators=True):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, detector, limiter, gain=100.0, expected_mv=0.3, log_extra=""):
+# naktu_core as the schematic holds it, one load a side
+SCHEMATIC_CORE = """.subckt naktu_core vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n
+XRLp vcc detp vss rppd w=2u l=3.13u
+XRLn vcc detn vss rppd w=2u l=3.13u
+XR1p vh1 o1p vss rppd w=2u l=4.9u
+.ends naktu_core
+.subckt naktu_c2c vcc vddl vss o3p o3n ic2c en run search data decision
+XRLP vcc detp vss rppd w=1u l=1u
+.ends naktu_c2c
+"""
+
+
+def write_run(folder, detector, limiter, gain=100.0, expected_mv=0.3, log_extra="", cells=SCHEMATIC_CORE):
+    (folder / "cells.spice").write_text(cells)
     (folder / "noise_detector.txt").write_text(totals(detector))
     (folder / "noise_limiter.txt").write_text(totals(limiter))
     (folder / "run.log").write_text(
@@ -87,7 +100,25 @@ def test_largest_group_comes_first_in_either_order(tmp_path, order):
     assert names[:2] == ["from_lim_qsb_mv", "from_lim_qsa_mv"]
 
 
+def test_extracted_loads_are_found_as_bars(tmp_path):
+    # the drawn loads are two bars a side, numbered by the extraction
+    cells = """.subckt naktu_core vcc vss bp bn idet itl1 vh1 colp coln detp detn o1p o1n
+X5 vcc detp vss rppd l=3.13u w=1u b=0
+X6 vh1 o1p vss rppd l=4.9u w=1u b=0
+X8 vcc detp vss rppd l=3.13u w=1u b=0
+X14 vcc detn vss rppd l=3.13u w=1u b=0
+X20 vcc detn vss rppd l=3.13u w=1u b=0
+.ends naktu_core
+"""
+    bar = 0.3e-3 / 2
+    bars = {f"n.xafe.xcore.x{k}.nr1": bar for k in (5, 8, 14, 20)}
+    detector = dict(bars, **{"n.xafe.xcore.x6.nr1": 1e-3})
+    write_run(tmp_path, detector, {LOAD_P: 1e-2, LOAD_N: 1e-2}, cells=cells)
+    assert figures(tmp_path)["load_noise_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
 def test_labels():
+    assert noisemeas.label("q.xafe.xcore.x21.qnpn13g2") == "core"
     assert noisemeas.label("q.xafe.xcore.xqma10.qnpn13g2") == "core_qma"
     assert noisemeas.label("n.xafe.xinput.xtank.nr1") == "input_tank"
     assert noisemeas.label("r.rsp") == "bench_rsp"
@@ -118,6 +149,13 @@ def test_missing_gain_fails(tmp_path):
 
 def test_missing_load_fails(tmp_path):
     write_run(tmp_path, {LOAD_P: 1e-4}, {LOAD_P: 1e-2})
+    with pytest.raises(noisemeas.MeasureError):
+        noisemeas.measure(str(tmp_path))
+
+
+def test_core_without_loads_fails(tmp_path):
+    write_run(tmp_path, {LOAD_P: 1e-4, LOAD_N: 1e-4}, {LOAD_P: 1e-2, LOAD_N: 1e-2},
+              cells=".subckt naktu_core vcc detp detn\n.ends naktu_core\n")
     with pytest.raises(noisemeas.MeasureError):
         noisemeas.measure(str(tmp_path))
 

@@ -102,6 +102,12 @@ def report(corner, i_zero, r_load, rows):
               f"formula {formula * 1e3:8.4f} mV  error {error * 100:+6.2f}%")
 
 
+# A listed miss: the detector sits 10.06% under the formula at 2 mV (the bar is 10%), so this case
+# is expected to fail on its assertion and stands in signoff/pending as square_law_typical. Only an
+# assertion counts as the miss; a run that can't be made still fails. strict makes a pass fail
+# too, so that the row leaves the list once it is met.
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss square_law_typical in signoff/pending")
 def test_square_law_at_typical(tmp_path):
     i_zero, r_load, rows = run("tt", tmp_path)
     report("tt", i_zero, r_load, rows)

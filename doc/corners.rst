@@ -1,0 +1,98 @@
+Crossed corners
+===============
+
+The configuration's corners pair slow process with slow passives, low supplies and -20 C, and
+fast process with fast passives, high supplies and 85 C, as the specification locks them. Those
+pairs cancel process against temperature in some figures (the design review, RR-3), so each
+block's shortest bench was also run once at the crossings that the specification's ranges
+allow. ``corners/crossings.toml`` holds them and ``make crossings`` runs them. CI never runs
+that file, and the locked corners are unchanged.
+
+=============  =========  =============  ======  =====================================
+Crossing       Process    Passives, HBT  Temp.   Supplies (vcc, vddl)
+=============  =========  =============  ======  =====================================
+ss_hot         ss         wcs            85 C    1.43 V, 1.14 V
+ff_cold        ff         bcs            -20 C   1.58 V, 1.26 V
+ff_hot_low     ff         bcs            85 C    1.43 V, 1.14 V
+tt_wcs         tt         wcs            27 C    1.5 V, 1.2 V
+tt_bcs         tt         bcs            27 C    1.5 V, 1.2 V
+=============  =========  =============  ======  =====================================
+
+Block benches
+-------------
+
+``signoff sim corners/crossings.toml bias dac c2c ac --corner ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
+--samples 0`` (the first half of ``make crossings``), on revision 9dded0a, with the extracted
+core in ac and the schematic of every other block. The rows are the configuration's own, at
+their own limits.
+
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure (row, limit)        ss_hot      ff_cold     ff_hot_low  tt_wcs      tt_bcs      result
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+bias settling, ns (50)     35.7        23.6        26.9        31.1        26.7        met
+idet R_L (T0/T)^2, mV      72.5        75.8        75.5        73.8        74.2        met
+(70.1 to 77.5)
+bias in power-down, nA     17.0        10.8        22.9        13.2        13.2        met
+(100)
+DAC mean step, mV          0.708       0.751       0.741       0.735       0.744       met
+(0.675 to 0.825)
+DAC carry error, mV (0.3)  0.124       0.004       0.028       0.014       0.020       met
+c2c edge mismatch, ps      8.9         5.7         4.9         3.8         1.1         met
+(20)
+c2c thin oxide, V (1.32)   1.221       1.319       1.187       1.258       1.259       met
+c2c decision delay, ns     4.28        2.81        2.88        3.98        2.97        met
+(6)
+c2c decision errors (0)    0           0           0           0           0           met
+base over EMF (0.8)        0.844       1.011       1.001       no value    0.935       see below
+detector time constant,    32.3        25.6        23.4        no value    26.3        see below
+ps (35)
+limiter gain               124         186         157         no value    144         printed
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+
+What failed: the ac bench found no operating point at tt_wcs. Gmin stepping, source stepping
+and the transient operating point all stalled, with the extracted core's self-heating units
+reporting a runaway on the way. At revision 9dded0a the bench seeded its block nets with the
+schematic's operating point at slow (a nodeset); the next revision dropped it, because the same
+nodeset stopped the noise bench at fast. Without it, runs of the same extracted decks (outside
+the project) converged at tt, slow, fast, ss_hot, ff_cold and tt_bcs, and failed at tt_wcs and
+ff_hot_low. A nodeset interpolated between the slow and fast points failed at fast. A transient
+operating point (ngspice's optran, 300 ns in 100 ps steps, from zero with the supplies at their
+values) converged at both, but to another state: a base ratio of 0.558 and a time constant of
+8.7 ps at tt_wcs, against 0.948 and 20.0 ps at ff_hot_low, where the nodeset had given 1.001 and
+23.4 ps, so the bias core did not start as it does with the supplies ramping. The case stays open
+as a failure of the bench (pending ``crossing_ac_operating_point``): tt_wcs lies between tt and
+slow, where the base ratio is 0.926 and 0.852 and the time constant 28.9 and 35.5 ps.
+
+c2c_lv_oxide at ff_cold is 1.319 V against 1.32 V, the closest of any figure to its limit.
+
+Link with a residual offset
+---------------------------
+
+``signoff sim corners/crossings.toml linkres --corner ss_hot,ff_cold --at gbps=2.5 --at vin_mv=30
+--at residual_mv=1.5,-1.5`` (the second half of ``make crossings``):
+
+(revision 9dded0a, extracted core):
+
+==========  ========  ==========  ==========  ==========  ==========  ===========================
+Crossing    Residual  Bit errors  Jitter, ps  One level   t           Result
+==========  ========  ==========  ==========  ==========  ==========  ===========================
+ff_cold     +1.5 mV   0           25.7        8.11 mV     0.370       t under 0.38
+ff_cold     -1.5 mV   0           104.1       8.11 mV     0.370       jitter over 100 ps
+ss_hot      +1.5 mV   no value    no value                            stopped at 24.7 ns
+ss_hot      -1.5 mV   no value    no value                            stopped at 24.7 ns
+==========  ========  ==========  ==========  ==========  ==========  ===========================
+
+What failed:
+
+- At ss_hot both runs stopped at 24.7 ns, during wake, with 'timestep too small' in the bias
+  block's V_BE cell (xq_vbe1). The bias bench at ss_hot settles in 35.7 ns, so the block starts
+  alone; with the whole receiver on it the transient does not get through. Whether the wake
+  itself fails there or only the solver is not settled (pending ``crossing_link_ss_hot``).
+- At ff_cold the PTAT-squared detector current is lowest, but fast transistors and passives give
+  the highest base ratio (1.030) and R_L at its lowest, and the '1' level comes out at 8.11 mV,
+  so t = 0.370, under the one_level row's 0.38 (pending ``crossing_one_level_ff_cold``). With
+  -1.5 mV the threshold sits at 0.18 of it and jitter is 104 ps, as at the locked corners' residual
+  rows.
+- The ac bench's operating point at tt_wcs (above) (pending ``crossing_ac_operating_point``).
+
+Every other row held at every crossing.

@@ -9,98 +9,131 @@ successive-approximation search trims the offset through a 6-bit DAC while the t
 still silent, then moves the threshold up by a pin-set step and raises ready.
 
 ```
-              vcc 1.5 V                                                 vddl 1.2 V
-  inp ─┤├─┬───┬─ main pair ─┐ detp ┌──────┐  ┌─────────┐  ┌──────┐
-          │tank│  16 + 16    ├─────►│ lim1 ├─►│ lim2, 3 ├─►│ c2c  ├──► data ──┐
-  inn ─┤├─┴───┴─ dummy 32  ─┘ detn └──────┘  └─────────┘  └──────┘           │ comparator
-           idet (centre tap)    ▲ ▲ trim DAC ◄── trim[5:0] ◄── naktu_cal ◄────┘ while searching
-  iref ──► bias: PTAT core, iref mirrors, level shifts, bias_ok ──► naktu_cal ◄── clk, en, thr[2:0]
-  en ────► bias                                                    ready, trim[5:0], run ──►
+              vcc 1.5 V                                                       vddl 1.2 V
+  inp ─┤├─┬────┬─ main pair 10+10 ─┐colp  cascodes  detp ┌──────┐  ┌─────────┐  ┌──────┐
+          │tank│                    ├───────►─┬─R_L─┬────►│ lim1 ├─►│ lim2, 3 ├─►│ c2c  ├─► data
+  inn ─┤├─┴────┴─ dummy 20 ────────┘coln  ▲   └─R_L─┘detn └──────┘  └─────────┘  └──┬───┘
+     naktu_input    idet (centre tap)     │ trim DAC ◄── trim[5:0] ◄── naktu_cal ◄──┘ decision
+                    └──── naktu_core (drawn) ────┘         (averaged, while searching)
+  iref ──► bias: PTAT core, PTAT² detector current, flat DAC current, bias_ok ──► naktu_cal
+  en ────► bias, headers, clamp                      clk, en, thr[2:0] ──► naktu_cal ──► ready
 ```
 
 ## Results
 
-All figures below come from one `signoff run signoff/naktu.toml` in a clean clone (the CI run of
-2026-12-20), on the schematic with estimated wire loads. The revision after that run changed only
-the pending list, the documents and how the dac bench's step errors are read. Nothing is drawn
-or extracted yet, and the model is not built, so no figure comes from either. Worst means the
-worst over the corners or samples that the row names.
+Unless a row says otherwise, every figure comes from one full run of `make test` in a clean
+clone of revision 9dded0a (2026-12-21), with the core extracted from its layout (capacitance
+only) in every bench, link included, and every other block from its schematic with estimated
+wire loads. The revision after it changed benches and scripts (the DAC's mismatch bench, the
+noise bench's contributor script, the operating point of ac and noise), the pending list and
+the documents, not the circuits. Worst means the worst over the corners or seeds that the row
+names; slow is ss, wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V, 85 C.
 
-| Row | Limit | Corners | Result (schematic) | Status |
+| Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
-| Bit errors, PRBS7, 2.5 Gb/s, 30 mV, typical (function_typical) | 0 | tt | 0 | met |
-| Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors) | 0 | tt, slow, fast | 0 at each | met |
+| Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors, function_typical) | 0 | tt, slow, fast | 0 at each | met |
 | Enable to ready (ready) | 200 ns | tt, slow, fast | 133.4 ns worst | met |
-| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 27.9, 77.7, 22.4 ps | met |
-| Active power, both supplies (active_power) | 20 mW | tt | 3.96 mW | met |
-| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.92 uA (vcc 0.03, vddl 0.89) | met |
-| Residual offset after calibration (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 1.18 mV worst (slow, seed 2), 0.02 to 1.18 mV | met |
-| Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.26 mV worst, 0.18 to 8.26 mV | printed |
-| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 23.8, 34.7, 17.3 ns | met |
-| Model against transistors, gain at 20 mV (model_gain) | 1 dB | | not built | pending |
-| Logic bench failures (logic_bench) | 0 | | 0 | met |
-| Unknown outputs after reset, Icarus (logic_reset) | 0 | | 0 | met |
-| Setup and hold slack, route violations (logic_*) | | | flow not run | pending |
-| Sensitivity for BER 1e-12 (sensitivity) | 15 mV, stretch | tt | not built | pending |
-| Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | met, gates nothing |
+| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.1, 45.7, 31.9 ps | met |
+| Active power, both supplies (active_power) | 20 mW | tt | 5.06 mW | met |
+| Power-down current, both supplies (sleep_current) | 2 uA | fast | 1.99 uA (vcc 1.10, vddl 0.89) | met, 0.7% margin |
+| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.65 mV slow, 0.75 mV fast; 3 fast seeds stopped | see below |
+| Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.5 mV slow, 15.6 mV fast | printed |
+| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | met at each | met |
+| Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | met |
+| Model against transistors (model_gain) | 1 dB | | not built | pending |
+| Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 | met |
+| Setup and hold slack, route (logic_*) | | | flow not run | pending |
+| Sensitivity for BER 1e-12 (sensitivity) | 15 mV, stretch | tt | needs the model | pending |
 
-The project's own rows, from the design review and the block budgets:
+The project's own rows, from the design reviews and the block budgets:
 
-| Row | Limit | Result (schematic) | Status |
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| Jitter and bit errors with the threshold 1.5 mV off (jitter_residual, bit_errors_residual) | 100 ps, 0 | slow: 369.7 ps and 1 bit at +1.5, 138.5 ps at -1.5; fast: 32.1 ps at +1.5, 117.2 ps at -1.5 | linkres, extracted | missed, pending |
+| Detector time constant (detector_pole) | 35 ps | 28.9 tt, 35.5 slow, 23.2 fast | ac, extracted | missed at slow, pending |
+| Base amplitude over EMF, 47.5 to 52.5 GHz (base_amplitude) | at least 0.8 | 0.926 tt, 0.852 slow, 1.004 fast | ac, extracted | met |
+| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.470 tt, 0.555 slow, 0.397 fast | link, extracted | met |
+| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 4.80 to 6.95 mV slow, 6.74 to 9.69 mV fast | offset, extracted | missed at fast, pending |
+| Core '1' level behind the input network (core_one_level) | 4.8 to 7.9 mV | see doc/layout.rst | core, naktu_core.toml | met |
+| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.526 V worst | link, extracted | met |
+| DAC mean step (dac_step), carry error (dac_carry_error) | 0.675 to 0.825 mV, 0.3 mV | met at three corners | dac, schematic | met |
+| DAC step and carry over 20 seeds at slow and fast (dac_step_mismatch, dac_carry_error_mismatch) | as above | step 0.647 to 0.840 mV, 4 of 40 outside; carry 0.208 mV worst | dacmm, schematic, this revision (signoff sim) | step missed, pending |
+| Detector reference over temperature (idet_scale) | 70.1 to 77.5 mV | met at three corners | bias, schematic | met |
+| c2c edge mismatch, thin oxide, decision (c2c_*) | 20 ps, 1.32 V, 0 errors, 6 ns | met at three corners | c2c, schematic | met |
+| Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.996 tt, 0.995 slow | noise, extracted | script fixed after the run |
+| Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.437 and 0.397 mV, landed -0.023 and +0.018 mV from the boundary | offset, extracted | met |
+
+The square-law pytest (`tests/test_square_law.py`) finds the detector 10.06% under
+R_L I_0 V_in^2 / (8 V_T^2) at 2 mV and 9.48% at 20 mV at tt, against its 10%. It stays in as a
+listed miss (pending `square_law_typical`).
+
+Three offset seeds at fast (2, 3 and 14) stopped with 'timestep too small' in stage 3, where
+the bench switches the DAC to code 32 or ends its last trip ramp. The two that reached the
+calibrated trip gave 0.017 and 0.039 mV of residual. See the design failures.
+
+### CPU time
+
+The full run of revision 9dded0a took 256 CPU-minutes (`/usr/bin/time`, user time of
+`.ci/run`; 72 minutes on 8 cores, while other runs shared the machine) against the aim of 150.
+Each bench's runs are single-threaded; the table sums each run's wall time in that run, which
+overstates its CPU time by about 40% on the loaded machine.
+
+| Part | Runs | Minutes (wall of one core, summed) | Note |
 |---|---|---|---|
-| Base amplitude over EMF (base_amplitude) | at least 0.8 | 0.793 tt, 0.751 slow, 0.822 fast | missed at tt and slow |
-| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.507 tt, 0.509 slow, 0.536 fast | met |
-| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 5.17 to 6.81 mV over 40 seeds | met |
-| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.588 V worst | met |
-| DAC carry error (dac_carry_error, 20 seeds too) | 0.3 mV | under 0.001 mV without mismatch, 0.157 mV worst over 20 seeds at slow and fast | met (see below) |
-| DAC mean step (dac_step) | 0.675 to 0.825 mV | 0.761 tt, 0.850 slow, 0.669 fast | missed at slow and fast |
-| c2c edge mismatch (c2c_edge_mismatch) | 20 ps | 1.7, 17.9, 19.5 ps | met |
-| c2c thin-oxide voltage (c2c_lv_oxide) | 1.32 V | 1.294, 1.267, 1.340 V | missed at fast |
-| Largest c2c thin-oxide voltage at wake (lv_oxide) | 1.32 V | 1.265 V worst | met |
-| Bias block in power-down (bias_sleep) | 100 nA | 28.4 nA worst | met |
-| bias_ok and ready without iref | never | never | met |
+| pytest | 101 tests | 8.8 | the sizing tables, square law and bench tests |
+| link | 6 | 70.3 | 2.5 and 3.2 Gb/s at three corners, 12 minutes a run |
+| linkres | 4 | 65.3 | slow and fast at +1.5 and -1.5 mV |
+| offset | 42 | 102.1 | 20 seeds at slow and fast, two planted cases at tt |
+| dac | 43 | 67.0 | three corners and 40 seeds; the seeds now run the five-code dacmm bench, a third of the time |
+| startup | 3 | 21.7 | |
+| noise | 3 | 17.3 | 16.1 at fast, where the operating point stalled; it converges in under a minute without the nodeset this revision dropped |
+| c2c, bias, sleep, ac | 3, 3, 1, 3 | 8.0, 5.0, 5.0, 1.5 | |
+| core (naktu_core.toml) | 3 | 3.1 | and DRC, LVS and extraction, about 1 minute |
+| planted faults | 3 | 2.1 | |
 
-In that run the dac_carry_error row was refused because figures of a few nV looked like a missing
-unit prefix. The dac bench now lists them in as_printed, and a development run of the row and its
-planted fault at tt and fast passed.
-
-The square-law pytest (`tests/test_square_law.py`) finds the detector 8.5 to 8.8% under
-R_L I_0 V_in^2 / (8 V_T^2) from 2 to 20 mV at tt, inside its 10%.
-
-One link run at tt takes about 21 minutes of one core (the 51 ns of 50 GHz carrier take most of
-it), against the 8 minutes that were planned. A CI run took 61 minutes on this 8-core machine
-(410 minutes of CPU), against an aim of 30 minutes.
+A link run at tt alone took 9.3 CPU-minutes (user time of ngspice on the same deck, loaded
+machine), against the 6 the plan allows (pending `link_cpu`); an offset sample at slow took
+1.5 (pending `offset_cpu`).
 
 Figures not yet met, and every part of the specification not built yet, stand in
-`signoff/pending`, which CI prints at the end of every run.
+`signoff/pending`, which CI prints at the end of every run. doc/failures.rst holds the attempts
+behind each missed row, doc/corners.rst the crossed corners, doc/layout.rst the drawn core.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make link` | Builds the logic library and runs the receiver end to end at tt: wake, calibration and one PRBS7 period at 2.5 Gb/s and 30 mV. It prints bit errors, jitter, enable-to-ready time and active power. |
+| `make link` | The main job: builds the logic library and the drawn core, and runs the receiver end to end at tt: wake, calibration and one PRBS7 period at 2.5 Gb/s and 30 mV. It prints bit errors, jitter, enable-to-ready time and active power. |
 | `make test` | What CI runs: builds everything from source, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-Other targets: `make cosim` (Verilator library for d_cosim), `make logic-netlist` (the logic
-mapped to sg13g2_stdcell as SPICE), `make logic` (the logic bench and reset test), `make sizing`
-(device tables in `build/sizing/`).
+Other targets: `make layout` (the core's GDS in `build/gds/`), `make layout-picture`
+(doc/naktu_core_layout.png), `make link-halfstep` (the link at tt with half the step, and the
+change in '1' level and jitter), `make crossings` (every block's shortest bench at the crossed
+corners, and the link there with a residual), `make feed-sweep` (ac and the link with the feed
+inductance at half and one and a half times its estimate), `make cosim`, `make logic-netlist`,
+`make logic` and `make sizing`. link-halfstep, crossings and feed-sweep are records made outside
+CI; their results are in doc/corners.rst and doc/layout.rst.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of `signoff/naktu.toml` and
-the locked specification rows it includes, at the corners those rows name. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, so the design is not finished.
+the locked specification rows it includes, at the corners those rows name, and checks the drawn
+core with `signoff/naktu_core.toml` (KLayout DRC, Magic extraction, Netgen LVS and the core's
+own row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, so the design is not finished.
 
 The project also needs ngspice 45 (with XSPICE d_cosim), Verilator, Icarus Verilog, Yosys with
-read_slang, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` checks that they are present and
-installs the Python packages in `requirements.txt`.
+read_slang, Magic, Netgen, KLayout with its Python module, and the IHP SG13G2 kit under
+`PDK_ROOT`. `.ci/run` checks that they are present and installs the Python packages in
+`requirements.txt` (gdstk for the layout script among them).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: tank model, detector, core, limiter, bias, DAC, c2c, and the levels above (`naktu_afe`, `naktu_rx`) |
+| `spice/` | One hand-written subcircuit a block: tank model, input network, core (the drawn leaf), limiter, bias, DAC, c2c, and the levels above (`naktu_afe`, `naktu_rx`) |
+| `layout/` | The core's layout script (gdstk), the kit cells it reads, and the picture script |
+| `corners/` | The crossed corners, run by `make crossings` only |
 | `rtl/` | Calibration logic, its d_cosim wrapper, testbenches, synthesis script |
 | `benches/` | ngspice decks for the sign-off rows and their measurement scripts |
 | `sizing/` | Scripts that sweep the kit's devices into sizing tables |
