@@ -153,31 +153,33 @@ en low, en rises at 100 ns and falls at 300 ns. The tracking figures are idet R_
 T0 = 300.15 K and idac R_L, where R_L is an rppd of the detector loads' geometry in the same run.
 
 =====================================  ========  ========  ========
-Figure (bias.sp, signoff sim)          tt        slow      fast
+Figure (bias.sp, full run of 9dded0a)  tt        slow      fast
 =====================================  ========  ========  ========
-idet (µA)                              167.9     108.1     271.5
+idet (µA)                              168.3     108.3     272.2
 itl1, itl (µA)                         50.3      36.8      69.1
-idac (µA)                              22.0      19.3      24.5
+idac (µA)                              22.0      19.3      24.6
 ic2c (µA)                              19.7      18.8      20.5
-idet R_L (T0/T)^2 (mV)                 62.92     61.94     65.29
-idac R_L (mV)                          8.23      7.88      8.40
-settling of idet to 1% (ns)            28.1      32.6      26.1
-settling of idac to 1% (ns)            28.5      37.3      11.7
+idet R_L (T0/T)^2 (mV)                 73.97     72.83     76.71
+idac R_L (mV)                          9.66      9.25      9.85
+settling of idet to 1% (ns)            28.1      32.6      26.0
+settling of idac to 1% (ns)            28.7      37.3      11.6
 settling of itl1, itl to 1% (ns)       18.8      22.2      16.4
 bias_ok after en (ns)                  10.6      12.6      10.4
 V_DS of the idet pMOS (V)              0.77      0.65      0.91
 V_DS of the itl pMOS (V)               0.40      0.34      0.44
-power from both supplies (µW)          889       614       1331
+power from both supplies (µW)          890       614       1334
 power-down current (nA)                13.2      11.3      23.2
 =====================================  ========  ========  ========
 
-The project rows bias_settle (50 ns) and idet_scale (59.8 to 66.2 mV) hold these figures, with
+The project rows bias_settle (50 ns) and idet_scale (70.1 to 77.5 mV, for the 439 ohm loads of
+this revision) hold these figures, with
 bias_sleep (100 nA). Power includes the currents delivered to the loads. Power-down current is
 the mean supply current 250 to 300 ns after en fell. idac settles last at tt and slow, because
 it waits for po and then charges the gates of the DAC's 87 units.
 
-The table below gives the tracking figure for idet relative to tt at 27 C (62.92 mV), over
-temperature and the rppd corners. The tt and rppd rows hold tt MOS and HBT models at 1.5 V. The tt row comes from bias.sp
+The table below gives the tracking figure for idet relative to tt at 27 C, over temperature and
+the rppd corners, from runs made while the block was designed (with the 375 ohm loads of that
+time, so relative figures only). The tt and rppd rows hold tt MOS and HBT models at 1.5 V. The tt row comes from bias.sp
 with signoff sim ``--at temp=-20,85``. The wcs and bcs rows come from bias.sp run by hand with the
 kit's res_wcs and res_bcs sections in place of res_typ.
 
@@ -230,6 +232,8 @@ with 7% of area mismatch between four and four units. Eight units a side would b
 Not done
 --------
 
-The layout is not drawn. The mismatch runs of the block alone are hand runs, not a sign-off row,
-and the offset bench, whose one-level row sees the idet spread, was not run on this revision. The
+The layout is not drawn. The mismatch runs of the block alone are hand runs, not a sign-off row.
+The offset bench's one-level row sees the idet spread, and in the full run of revision 9dded0a it
+missed at fast (6.74 to 9.69 mV against 7.9 mV; see the design failures), as did the DAC's mean
+step over its seeds, which sees the idac spread. The
 loop-gain figures come from a hand run of a copy with the loop opened, which no bench repeats.

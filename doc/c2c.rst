@@ -108,6 +108,9 @@ at 50 ns. While searching, the input steps up at 55 ns and down at 65 ns, then c
 2.5 Gb/s (+-0.3 V differential, 30 ps edges) starts at 100 ns with data loaded by 20 fF. Delays
 run from the input's zero crossing to data at vddl/2, averaged over three edges of each sense.
 
+From the full run of revision 9dded0a (the c2c bench holds no core, so the core's extraction does
+not reach it):
+
 =====================================  =====  =====  =====
 Figure (c2c bench, schematic)          tt     slow   fast
 =====================================  =====  =====  =====
@@ -122,9 +125,14 @@ Decision checks failed                 0      0      0
 Schmitt thresholds (of vddl)           0.485  0.465  0.490
                                        0.513  0.534  0.506
 Stage-3 load between en and run (uA)   0.08   0.07   0.11
-Power-down current (nA)                1.9    0.1    80.5
+Power-down current (nA)                -169   -269   2298
 Active power (mW)                      0.85   0.74   0.98
 =====================================  =====  =====  =====
+
+The power-down figure is printed by the bench and judged by no row. In that run it came out
+negative at tt and slow and at 2.3 uA at fast, where the c2c's development runs had given 2 to
+80 nA; the cause was not looked into. The receiver's power-down current is the sleep bench's
+(0.89 uA from vddl at fast in the same run, row sleep_current).
 
 With the clamp on run, as in the first cut, the same bench at tt takes 53 uA from the stage-3
 outputs between en and run. The power-down current rises from 49.6 to 80.5 nA at fast with the

@@ -13,7 +13,7 @@ Design
 ------
 
 Every current is a multiple of one unit sink, an sg13_hv nMOS of 0.8 µm by 4 µm at about 1 µA,
-mirrored from the bias block's flat current idac (22 µA at tt). The reference is 22 units behind
+mirrored from the bias block's flat current idac (22 µA at tt). The reference is 26 units behind
 a replica of the switches, so that it sees the same drain voltage as the sinks at every corner.
 Without the replica the reference sat at its own V_GS (0.95 V) against 0.3 V on the sinks, and
 the step came out 10% lower at slow than at fast, against 6.5% with it. There are 65 units:
@@ -35,8 +35,12 @@ by 3 µm, had 3.45% a unit and reached 0.27 mV in 40 samples against the 0.3 mV 
 The steering switches are sg13_hv nMOS with their gates on vddl levels, a code bit on the colp
 side and its complement on the coln side. They run saturated, as cascodes, so each sink drain
 sits at vddl less a switch V_GS (0.30 V at slow, 0.41 V at tt, 0.52 V at fast) and its
-capacitance stays behind the switch. Every switch has 0.5 µm of width for each unit of current,
-so all sinks see nearly the same drain voltage. The thermometer needs no decoder. Segment k is on
+capacitance stays behind the switch. A thermometer switch is 2 µm wide for its eight units, and the
+binary switches are 2, 2 and 0.5 µm for four, two and one unit, so the sinks' drain voltages stay
+within about 50 mV of each other (n V_T ln 4 in weak inversion). The
+switch drains load colp, the cascodes' emitter node, and 4 µm switches held the detector's time
+constant at slow 0.8 ps higher; 1 µm took the sinks out of saturation at slow (see the design
+failures, Detector time constant). The thermometer needs no decoder. Segment k is on
 colp while the top bits count at least k, and each side of a segment is a small series and
 parallel network of switches driven directly by t5, t4, t3 and their complements (segment 6, for
 example, has t5 and t4 in series to colp, and t5b and t4b in parallel to coln). Seven sg13_lv
@@ -64,7 +68,7 @@ search     vddl         adds one unit on coln while high
 Bench and results
 -----------------
 
-``benches/dac.sp`` loads the DAC as the core does: rppd loads of 375 ohm (2 µm by 2.63 µm) from
+``benches/dac.sp`` loads the DAC as the core does: rppd loads of 439 ohm (2 µm by 3.13 µm) from
 vcc to detp and detn, two cascode units a side with their bases on vcc, and a detector at rest
 that draws 2 I_0 from colp and coln. The detector is the core's 16-unit reference diode and
 twenty units a side with their bases on idet, held as one device each and without mismatch, so
@@ -81,27 +85,32 @@ between two neighbouring slots. Each code is the mean of x over the last 0.5 ns 
 second run from zero with en held low gives the power-down current, the mean current the DAC
 draws from vddl, colp and coln 250 to 300 ns after the supplies came up.
 
-The figures below come from ``signoff sim`` of the dac bench at each corner on the schematic,
-with the 20 mismatch samples at slow and at fast that the dac_carry_error_mismatch row asks for.
+The figures below come from the full run of revision 9dded0a (schematic, the DAC with 2 µm
+switches and a 26-unit reference): the dac bench at each corner and, in that run, at the 20
+mismatch seeds at slow and at fast. From the next revision the seeds run ``benches/dacmm.sp``,
+which reads only codes 32, 31, 0, 63 and 32 again after the same wake, for the mean step and the
+carry in a third of the time; its seeds gave 0.647 to 0.840 mV and a carry error of 0.208 mV at
+most (``signoff sim signoff/naktu.toml dacmm --corner slow,fast --samples 20``).
 
 =============================  =====  =====  =====  ==================================
 Figure (dac.sp)                tt     slow   fast   20 samples each at slow and fast
 =============================  =====  =====  =====  ==================================
-Mean step (mV)                 0.746  0.712  0.762  0.655 to 0.848 (σ 3.9% and 5.3%)
-31-to-32 carry error (mV)      0.036  0.060  0.032  at most 0.212 (slow) and 0.167 (fast)
-Largest step error (mV)        0.036  0.060  0.032  at most 0.222
-Span, codes 0 to 63 (mV)       47.0   44.9   48.0
-Half step at code 32 (mV)      0.377  0.359  0.386
-x at code 32 (mV)              0.021  0.027  0.022  −2.0 to 3.1
-Capacitance on colp (fF)       23.2   24.2   21.6
-Capacitance on coln (fF)       27.4   28.0   27.0
-Power-down current (nA)        12.5   11.7   18.8
+Mean step (mV)                 0.739  0.703  0.756  0.647 to 0.840
+31-to-32 carry error (mV)      0.016  0.045  0.013  at most 0.203 (slow) and 0.162 (fast)
+Largest step error (mV)        0.069  0.144  0.051  at most 0.314
+Span, codes 0 to 63 (mV)       46.6   44.3   47.6
+Half step at code 32 (mV)      0.375  0.358  0.383
+x at code 32 (mV)              0.006  0.014  0.009  −2.2 to 3.2
+Capacitance on colp (fF)       19.0   20.0   17.8
+Capacitance on coln (fF)       21.9   22.5   21.4
+Power-down current (nA)        9.7    9.2    15.5
 =============================  =====  =====  =====  ==================================
 
-The steps track the load resistor through the bias block's flat current. They span 0.712 to
-0.762 mV over the corners, inside the dac_step row (0.675 to 0.825 mV), and the step at slow is
-the lowest because idac R_L is 4% under tt there. The spread over mismatch samples is mostly the
-bias block's idac (see its notes), since the DAC's own 22-unit reference adds about 0.5%.
+The steps track the load resistor through the bias block's flat current. They span 0.703 to
+0.756 mV over the corners, inside the dac_step row (0.675 to 0.825 mV), and the step at slow is
+the lowest. Over the mismatch seeds the mean step leaves the row at both ends (dac_step_mismatch,
+pending): the spread is mostly the bias block's idac (see its notes), on a slow corner that sits
+6% under the nominal 0.75 mV.
 
 The nominal step errors are not mismatch. The sinks' switching kicks the idac line, which then
 recovers over a few nanoseconds, and 10 ns after a code change x is still a few hundredths of a
