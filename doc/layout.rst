@@ -183,4 +183,17 @@ the middle of the spine belongs to the level above and is not counted.
 ``make feed-sweep`` reruns ac at three corners and the link at tt with 3 and 9 pH, each in a
 copy of the project (revision 9dded0a, extracted core):
 
-FEED_TABLE
+========  ====================  ==========  =============================================
+Feed      Base / EMF, least       tau at      link at tt: base / EMF, one level, t, jitter,
+a side    over band, tt slow      slow (ps)   bit errors
+          fast
+========  ====================  ==========  =============================================
+3 pH      0.917  0.845  0.993   35.53       0.940, 6.26 mV, 0.480, 9.2 ps, 0
+6 pH      0.926  0.852  1.004   35.53       0.949, 6.39 mV, 0.470, 7.1 ps, 0
+9 pH      0.934  0.858  1.014   35.53       0.958, 6.51 mV, 0.461, 9.0 ps, 0
+========  ====================  ==========  =============================================
+
+The 6 pH row is the full run of revision 9dded0a. Half and one and a half times the estimate
+move the '1' level by -2.0% and +2.0% and t by 0.01, and every row that held at 6 pH holds at
+both (detector_pole misses at slow at all three, by the same 0.53 ps). The feed inductance is
+not a sensitive term at this size.

@@ -24,9 +24,11 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 Unless a row says otherwise, every figure comes from one full run of `make test` in a clean
 clone of revision 9dded0a (2026-12-21), with the core extracted from its layout (capacitance
 only) in every bench, link included, and every other block from its schematic with estimated
-wire loads. The revision after it changed benches and scripts (the DAC's mismatch bench, the
-noise bench's contributor script, the operating point of ac and noise), the pending list and
-the documents, not the circuits. Worst means the worst over the corners or seeds that the row
+wire loads. The revisions after it changed benches and scripts, not the circuits: the DAC's
+mismatch seeds moved to a five-code bench, the noise bench's script finds the extracted loads,
+ac and noise lost their nodeset, the offset bench takes its noise from the extracted noise bench
+(1166, 1030 and 1397 nA in place of 1244, 1136 and 1403) with trtol 5, and the startup bench
+steps at up to 500 ps. The pending list and the documents follow that run. Worst means the worst over the corners or seeds that the row
 names; slow is ss, wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V, 85 C.
 
 | Row | Limit | Corners | Result (extracted core) | Status |
