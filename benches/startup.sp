@@ -36,13 +36,36 @@ xrx vcc vddl vss inp inn iref en clk thr0 thr1 thr2 data ready trim0 trim1 trim2
 + v(xrx.xafe.xc2c.tail2) v(xrx.xafe.xc2c.tail3)
 + i(v.xrx.xafe.xbias.videt) i(v.xrx.xafe.xbias.vitl1) i(v.xrx.xafe.xbias.vitl)
 + i(v.xrx.xafe.xbias.vidac) i(v.xrx.xafe.xbias.vic2c)
-* A 500 ps step limit in place of 100 ps took 40% off the run at fast and moved the settling
-* times by under 0.3 ns and the largest thin-oxide voltage by 0.01 mV (extracted core, hand runs
-* of the deck of revision 9dded0a); the solver's own error control still resolves the edges.
+* A 500 ps step limit in place of 100 ps took 40% off the run at fast. With the resampling below,
+* the settling times moved by under 0.15 ns and the largest thin-oxide voltage by under 0.1 mV
+* (extracted core, hand runs of the deck of revision 9dded0a at fast); the solver's own error
+* control still resolves the edges.
 .tran 100p 900n 0 500p uic
 
 .control
 run
+
+* sg13_lv oxide in the c2c: the first comparators' gates to their sources and to the bulk (vss)
+* The input pair is sg13_hv, so the first thin-oxide gates are outp and outn.
+let ox_p2 = vecmax(abs(v(xrx.xafe.xc2c.outp) - v(xrx.xafe.xc2c.tail2)))
+let ox_n2 = vecmax(abs(v(xrx.xafe.xc2c.outn) - v(xrx.xafe.xc2c.tail2)))
+let ox_p3 = vecmax(abs(v(xrx.xafe.xc2c.outp) - v(xrx.xafe.xc2c.tail3)))
+let ox_n3 = vecmax(abs(v(xrx.xafe.xc2c.outn) - v(xrx.xafe.xc2c.tail3)))
+let ox_pb = vecmax(abs(v(xrx.xafe.xc2c.outp)))
+let ox_nb = vecmax(abs(v(xrx.xafe.xc2c.outn)))
+let oxide = (ox_p2 + ox_n2 + abs(ox_p2 - ox_n2)) / 2
+let oxide = (oxide + ox_p3 + abs(oxide - ox_p3)) / 2
+let oxide = (oxide + ox_n3 + abs(oxide - ox_n3)) / 2
+let oxide = (oxide + ox_pb + abs(oxide - ox_pb)) / 2
+let oxide = (oxide + ox_nb + abs(oxide - ox_nb)) / 2
+
+* The means and settling figures below read samples (the last one outside 1%), so the run is
+* resampled at the 100 ps print step by linear interpolation, because the solver's own steps
+* reach 500 ps. The oxide peaks above are read before, on the solver's own points, and carried
+* into the resampled plot that linearize makes.
+set oxide_peak = "$&oxide"
+linearize
+let oxide = $oxide_peak
 
 * final values: sample mean over the last 50 ns of each on window
 let end_a = (time gt 250n) & (time lt 300n)
@@ -89,20 +112,6 @@ let settle = (first_max + second_max + abs(first_max - second_max)) / 2
 let settle_ns = settle * 1e9
 let first_ns = first_max * 1e9
 let second_ns = second_max * 1e9
-
-* sg13_lv oxide in the c2c: the first comparators' gates to their sources and to the bulk (vss)
-* The input pair is sg13_hv, so the first thin-oxide gates are outp and outn.
-let ox_p2 = vecmax(abs(v(xrx.xafe.xc2c.outp) - v(xrx.xafe.xc2c.tail2)))
-let ox_n2 = vecmax(abs(v(xrx.xafe.xc2c.outn) - v(xrx.xafe.xc2c.tail2)))
-let ox_p3 = vecmax(abs(v(xrx.xafe.xc2c.outp) - v(xrx.xafe.xc2c.tail3)))
-let ox_n3 = vecmax(abs(v(xrx.xafe.xc2c.outn) - v(xrx.xafe.xc2c.tail3)))
-let ox_pb = vecmax(abs(v(xrx.xafe.xc2c.outp)))
-let ox_nb = vecmax(abs(v(xrx.xafe.xc2c.outn)))
-let oxide = (ox_p2 + ox_n2 + abs(ox_p2 - ox_n2)) / 2
-let oxide = (oxide + ox_p3 + abs(oxide - ox_p3)) / 2
-let oxide = (oxide + ox_n3 + abs(oxide - ox_n3)) / 2
-let oxide = (oxide + ox_pb + abs(oxide - ox_pb)) / 2
-let oxide = (oxide + ox_nb + abs(oxide - ox_nb)) / 2
 
 * flags while iref is missing (600 to 700 ns)
 let late = (time gt 600n) & (time lt 700n)
