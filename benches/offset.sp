@@ -48,9 +48,11 @@ Vsel sel 0 PWL(0 0 225n 0 225.1n {vddl})
 
 * trip ramps, drawn from detp
 * Each trip is the mean of the crossing on the way up and on the way down, which cancels the
-* chain's delay. The first spans -5 to 25 uA at 1 uA/ns, the second -80 to 80 uA at 8 uA/ns.
+* chain's delay. The first spans -5 to 25 uA at 1 uA/ns, the second -80 to 80 uA at 8 uA/ns. The
+* second returns to zero over 3 ns: a 1 ns return stopped two fast seeds there with 'timestep too
+* small' in stage 3, even at trtol 5.
 Iramp detp 0 PWL(0 0 160n 0 161n -5u 191n 25u 221n -5u 222n 0
-+ 235n 0 236n -80u 256n 80u 276n -80u 277n 0)
++ 235n 0 236n -80u 256n 80u 276n -80u 279n 0)
 
 * decision noise while searching and the planted offset, both set by the control section
 Inoise detp 0 PWL(0 0 1n 0)
@@ -94,7 +96,7 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 * Newton iterate to a NaN in the HBT temperature limiter and stopped one slow and one fast seed.
 * With the extracted core, 7 stopped three fast seeds the same way in stage 3, where the code-32
 * override switches and where the last ramp ends; 5 runs them (seeds 2 and 14 at fast, residual
-* within 0.001 mV of gear's) at about 15% more time. rshunt keeps the solver from stalling at wake. KLU is safe here because
+* within 0.001 mV of gear's) at about 15% more time, and the last ramp now ends gently too. rshunt keeps the solver from stalling at wake. KLU is safe here because
 * the run starts from zero and has no operating point, which is where it failed on the whole
 * receiver.
 .option method=trap reltol=1e-4 rshunt=1e12 xtrtol=5 klu

@@ -281,9 +281,12 @@ Offset seeds that stopped at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the extracted core, three of the 20 fast seeds (2, 3 and 14) stopped with 'timestep too
 small' in a stage-3 unit, at 225 ns where the bench switches the DAC to code 32 and at 276.5 ns
-where the last trip ramp ends (full run of revision 9dded0a). Fix: trtol 5 in place of 7. Seeds
-2 and 14 then run, with residuals of 0.017 and 0.023 mV, within 0.001 mV of gear's, at about 15%
-more time.
+where the last trip ramp ends (full run of revision 9dded0a). First fix: trtol 5 in place of 7.
+Seeds 2 and 14 then ran, with residuals of 0.017 and 0.023 mV, within 0.001 mV of gear's, at
+about 15% more time. With the noise figures of the extracted noise bench the seeds drew other
+noise, and the clean-clone run of revision 8f65122 stopped fast seeds 4 and 7 at 276.5 ns, where
+the last ramp returned from -80 uA to zero in 1 ns, ten times its own rate. Fix: that return takes
+3 ns; both seeds then run (0.091 and 0.267 mV of residual), and trtol stays at 5.
 
 Power-down current with a 0.7% margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,8 +302,10 @@ yet.
 
 CPU time (link_cpu, offset_cpu, ci_cpu; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The full run of revision 9dded0a took 256 CPU-minutes against 150, a link run 9.3 CPU-minutes
-against 6 and an offset sample about 1.5 against 1. The link's cost is per time point: about
+The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, a link
+run 9.3 CPU-minutes against 6 and an offset sample about 1.5 against 1. The clean-clone run of
+revision 8f65122 on an idle machine took 204 CPU-minutes, 8.1 to 9.1 a link run and about 1.9 an
+offset sample (trtol 5 by then). The link's cost is per time point: about
 40,000 points in the 51 ns of carrier, and each Newton iteration evaluates about 210 PSP MOS
 (about 12 us each), 220 VBIC npn (about 6.6 us; 5.3 with selft=0) and 8 rppd. What was tried,
 each on a link run:
@@ -314,6 +319,14 @@ each on a link run:
 4. KLU with a start from zero and the supplies ramping (uic), which avoids the operating point
    where KLU once failed: 557.8 against 557.3 CPU-seconds at tt, no gain (extracted decks of
    revision 9dded0a, outside the project).
+
+For the offset sample: its 603 noise samples hold 2563 of the 4491 time points at slow (105
+against 58 CPU-s with the noise off, seed 1, extracted, hand runs), because ngspice shortens the
+step after every breakpoint of a PWL source. An XSPICE filesource that reads the same samples
+from a file written by the control section has no breakpoints and took the sample to 70 CPU-s,
+but the solver then stepped over the samples: over a search window the detector output's mean
+moved 0.01 mV from the noiseless run, against 0.13 mV with the PWL source, so the noise was not
+resolved. Not taken.
 
 For the whole run: the DAC's 40 mismatch seeds move from the 64-code walk to a five-code bench
 (dacmm), about a third of the time, and the noise bench no longer stalls for 16 minutes in its

@@ -75,27 +75,27 @@ calibrated trip gave 0.017 and 0.039 mV of residual. See the design failures.
 
 ### CPU time
 
-The full run of revision 9dded0a took 256 CPU-minutes (`/usr/bin/time`, user time of
-`.ci/run`; 72 minutes on 8 cores, while other runs shared the machine) against the aim of 150.
-Each bench's runs are single-threaded; the table sums each run's wall time in that run, which
-overstates its CPU time by about 40% on the loaded machine.
+A clean-clone `.ci/run` of revision 8f65122 took 204 CPU-minutes (`/usr/bin/time`, user plus
+system time; 34 minutes on 8 cores, the machine otherwise idle) against the aim of 150. It ended
+red, because two offset seeds at fast stopped on the last trip ramp, which the next revision
+fixed. Each ngspice run is single-threaded, and the table sums each run's wall time in that run,
+which on the idle machine stands for its CPU time.
 
-| Part | Runs | Minutes (wall of one core, summed) | Note |
+| Part | Runs | CPU minutes | Note |
 |---|---|---|---|
-| pytest | 101 tests | 8.8 | the sizing tables, square law and bench tests |
-| link | 6 | 70.3 | 2.5 and 3.2 Gb/s at three corners, 12 minutes a run |
-| linkres | 4 | 65.3 | slow and fast at +1.5 and -1.5 mV |
-| offset | 42 | 102.1 | 20 seeds at slow and fast, two planted cases at tt |
-| dac | 43 | 67.0 | three corners and 40 seeds; the seeds now run the five-code dacmm bench, a third of the time |
-| startup | 3 | 21.7 | |
-| noise | 3 | 17.3 | 16.1 at fast, where the operating point stalled; it converges in under a minute without the nodeset this revision dropped |
-| c2c, bias, sleep, ac | 3, 3, 1, 3 | 8.0, 5.0, 5.0, 1.5 | |
-| core (naktu_core.toml) | 3 | 3.1 | and DRC, LVS and extraction, about 1 minute |
-| planted faults | 3 | 2.1 | |
+| pytest | 103 tests | 5.1 | the sizing tables, the square law and the benches' own tests |
+| link | 6 | 48.9 | 2.5 and 3.2 Gb/s at three corners, 8.1 to 9.1 minutes a run |
+| linkres | 4 | 38.4 | slow and fast at +1.5 and -1.5 mV |
+| offset | 42 | 80.0 | 20 seeds at slow and fast, two planted cases at tt; about 1.9 a seed |
+| startup | 3 | 8.2 | |
+| c2c | 3 | 7.2 | |
+| dacmm | 40 | 6.9 | 20 seeds at slow and fast |
+| bias, sleep, dac, noise, ac | 3, 1, 3, 3, 3 | 3.6, 3.1, 2.5, 1.0, 0.7 | |
+| naktu_core.toml | | about 1 | DRC, LVS, extraction and the core bench at three corners |
 
-A link run at tt alone took 9.3 CPU-minutes (user time of ngspice on the same deck, loaded
-machine), against the 6 the plan allows (pending `link_cpu`); an offset sample at slow took
-1.5 (pending `offset_cpu`).
+A link run is 8 to 9 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
+offset sample about 1.9 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has what
+was tried.
 
 Figures not yet met, and every part of the specification not built yet, stand in
 `signoff/pending`, which CI prints at the end of every run. doc/failures.rst holds the attempts
