@@ -27,9 +27,10 @@ only) in every bench, link included, and every other block from its schematic wi
 wire loads. The revisions after it changed benches and scripts, not the circuits: the DAC's
 mismatch seeds moved to a five-code bench, the noise bench's script finds the extracted loads,
 ac and noise lost their nodeset, the offset bench takes its noise from the extracted noise bench
-(1166, 1030 and 1397 nA in place of 1244, 1136 and 1403) with trtol 5, and the startup bench
-steps at up to 500 ps. The pending list and the documents follow that run. Worst means the worst over the corners or seeds that the row
-names; slow is ss, wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V, 85 C.
+(1166, 1030 and 1397 nA in place of 1244, 1136 and 1403) with trtol 5 and a gentler end to its
+last trip ramp, and the startup bench steps at up to 500 ps. The pending list and the documents
+follow that run. Worst means the worst over the corners or seeds that the row names; slow is ss,
+wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V, 85 C.
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
@@ -71,30 +72,33 @@ listed miss (pending `square_law_typical`).
 
 Three offset seeds at fast (2, 3 and 14) stopped with 'timestep too small' in stage 3, where
 the bench switches the DAC to code 32 or ends its last trip ramp. The two that reached the
-calibrated trip gave 0.017 and 0.039 mV of residual. See the design failures.
+calibrated trip gave 0.017 and 0.039 mV of residual. With trtol 5 and the last ramp returning
+over 3 ns, `signoff sim signoff/naktu.toml offset --corner slow,fast --samples 20` on this
+revision ran all 40 seeds: residual 0.748 mV worst, one level 4.82 to 9.70 mV (8 seeds outside
+4.8 to 7.9 mV), noise window right in each. See the design failures.
 
 ### CPU time
 
-A clean-clone `.ci/run` of revision 8f65122 took 204 CPU-minutes (`/usr/bin/time`, user plus
-system time; 34 minutes on 8 cores, the machine otherwise idle) against the aim of 150. It ended
-red, because two offset seeds at fast stopped on the last trip ramp, which the next revision
-fixed. Each ngspice run is single-threaded, and the table sums each run's wall time in that run,
-which on the idle machine stands for its CPU time.
+A clean-clone `.ci/run` of revision 08191e2 with an empty HOME took 204.6 CPU-minutes
+(`/usr/bin/time`, 12217 s user plus 57 s system; 32.8 minutes on 8 cores, the machine otherwise
+idle) against the aim of 150, and passed (SIGNOFF OPEN for the receiver, every miss on the
+pending list; SIGNOFF PASS for the drawn core). Each ngspice run is single-threaded, and the
+table sums each run's wall time in that run, which on the idle machine stands for its CPU time.
 
 | Part | Runs | CPU minutes | Note |
 |---|---|---|---|
-| pytest | 103 tests | 5.1 | the sizing tables, the square law and the benches' own tests |
-| link | 6 | 48.9 | 2.5 and 3.2 Gb/s at three corners, 8.1 to 9.1 minutes a run |
-| linkres | 4 | 38.4 | slow and fast at +1.5 and -1.5 mV |
-| offset | 42 | 80.0 | 20 seeds at slow and fast, two planted cases at tt; about 1.9 a seed |
-| startup | 3 | 8.2 | |
-| c2c | 3 | 7.2 | |
-| dacmm | 40 | 6.9 | 20 seeds at slow and fast |
-| bias, sleep, dac, noise, ac | 3, 1, 3, 3, 3 | 3.6, 3.1, 2.5, 1.0, 0.7 | |
+| pytest | 103 tests | 4.8 | the sizing tables, the square law and the benches' own tests |
+| link | 6 | 46.3 | 2.5 and 3.2 Gb/s at three corners, 7.2 to 8.1 minutes a run |
+| linkres | 4 | 38.2 | slow and fast at +1.5 and -1.5 mV |
+| offset | 42 | 76.8 | 20 seeds at slow and fast, two planted cases at tt; about 1.8 a seed |
+| startup | 3 | 8.1 | |
+| dacmm | 40 | 7.9 | 20 seeds at slow and fast |
+| c2c | 3 | 6.8 | |
+| bias, sleep, dac, noise, ac | 3, 1, 3, 3, 3 | 3.3, 3.1, 2.6, 1.2, 0.7 | |
 | naktu_core.toml | | about 1 | DRC, LVS, extraction and the core bench at three corners |
 
-A link run is 8 to 9 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
-offset sample about 1.9 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has what
+A link run is 7.2 to 9.8 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
+offset sample about 1.8 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has what
 was tried.
 
 Figures not yet met, and every part of the specification not built yet, stand in
