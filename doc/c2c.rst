@@ -193,7 +193,7 @@ The residual row (1.5 mV) holds at both corners with the noise in. The mean resi
 +0.35 mV because the DAC step is about 0.83 mV there instead of 0.75 mV, so the 4-step
 threshold lands 0.33 mV high. At slow with no mismatch the residual is 0.29 mV.
 
-One sample takes 87.7 CPU-s at slow (``/usr/bin/time`` on the deck of seed 1, with other work on
+One sample takes 87.7 CPU-s at slow (GNU time on the deck of seed 1, with other work on
 the machine), against 437 CPU-s for the first cut's bench, and the 1 CPU-min aim is not met. About
 4300 time points cost about 19 ms each, at 3.6 Newton iterations a point. The noise samples take
 about 2400 of the points, because ngspice restarts the step at each breakpoint of the PWL source

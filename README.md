@@ -80,7 +80,7 @@ revision ran all 40 seeds: residual 0.748 mV worst, one level 4.82 to 9.70 mV (8
 ### CPU time
 
 A clean-clone `.ci/run` of revision 08191e2 with an empty HOME took 204.6 CPU-minutes
-(`/usr/bin/time`, 12217 s user plus 57 s system; 32.8 minutes on 8 cores, the machine otherwise
+(GNU time, 12217 s user plus 57 s system; 32.8 minutes on 8 cores, the machine otherwise
 idle) against the aim of 150, and passed (SIGNOFF OPEN for the receiver, every miss on the
 pending list; SIGNOFF PASS for the drawn core). Each ngspice run is single-threaded, and the
 table sums each run's wall time in that run, which on the idle machine stands for its CPU time.
