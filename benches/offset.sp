@@ -55,7 +55,11 @@ Iramp detp 0 PWL(0 0 160n 0 161n -5u 191n 25u 221n -5u 222n 0
 + 235n 0 236n -80u 256n 80u 276n -80u 279n 0)
 
 * decision noise while searching and the planted offset, both set by the control section
-Inoise detp 0 PWL(0 0 1n 0)
+* The noise comes from a file that the control section writes, because a PWL source breaks the
+* step at each of its 603 corners and the noise then held two thirds of the run's time points.
+Anoise %i([detp]) decision_noise
+.model decision_noise filesource(file="offset_noise.txt" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
 Iplant detp 0 dc 0
 
 * calibration logic, as naktu_logic in naktu_rx, with the code-32 override
@@ -126,6 +130,10 @@ end
 let noise_from = 73.3e-9
 let noise_samples = 603
 
+* no noise until the samples are drawn
+echo "0 0" > offset_noise.txt
+echo "1 0" >> offset_noise.txt
+
 * planted offset: a first run without noise finds the untrimmed offset and the step
 * The untrimmed offset comes from the calibrated trip and the code, so this run needs no
 * code-32 ramp.
@@ -157,20 +165,19 @@ if boundary_steps > 0
   print plant_ua
 end
 
-* seeded noise samples
+* seeded noise samples, linear between samples
 let samples = sgauss(vector(noise_samples))
-let pts = vector(2 * noise_samples + 4)
-let pts[0] = 0
-let pts[1] = 0
+echo "0 0" > offset_noise.txt
 let k = 0
 while k < noise_samples
-  let pts[2 * k + 2] = noise_from + k * 100e-12
-  let pts[2 * k + 3] = noise_na * 1e-9 * samples[k]
+  let sample_t = noise_from + k * 100e-12
+  let sample_a = noise_na * 1e-9 * samples[k]
+  echo "$&sample_t $&sample_a" >> offset_noise.txt
   let k = k + 1
 end
-let pts[2 * noise_samples + 2] = noise_from + noise_samples * 100e-12
-let pts[2 * noise_samples + 3] = 0
-alter @inoise[pwl] = pts
+let sample_t = noise_from + noise_samples * 100e-12
+echo "$&sample_t 0" >> offset_noise.txt
+echo "1 0" >> offset_noise.txt
 
 tran 100p 285.5n 0 1n uic
 let x = v(detn) - v(detp)

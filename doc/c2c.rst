@@ -163,7 +163,14 @@ While the logic searches, a seeded noise current is drawn from detp: 603 samples
 linear between samples, from 73.3 ns to 133.6 ns, which is from run to the last decision. The
 samples come from ngspice's generator after the circuit is read, so they do not disturb the
 mismatch draw, and their rms comes from the noise bench at the corner (see Noise at the detector
-output). The row offset_noise_window checks that run and the last decision fell inside the
+output). The control section writes them to a file that an XSPICE filesource plays into detp.
+A PWL source would do the same, but ngspice restarts its step at each of the 603 corners, and
+the noise then held two thirds of the run's time points. The filesource sets no breakpoints, so
+the solver's steps fall between the samples. We checked that this still resolves the noise by
+playing one set of samples both ways at fast (hand runs of the seed-1 deck, extracted core): over
+the first search cycle, before the two runs can take different decisions, the detector output's
+noise seen through a 3 ns low-pass agreed to 5% (gain 0.99), and the sample went from 110 to 70
+CPU-s. The row offset_noise_window checks that run and the last decision fell inside the
 samples. The noise is off for the trip measurements.
 
 Each trip is read on a current ramp drawn from detp as the change of ``V(detn) - V(detp)`` from
