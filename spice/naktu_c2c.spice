@@ -14,9 +14,10 @@ XRGP o3p inp vss rppd w=1u l=0.5u
 XRGN o3n inn vss rppd w=1u l=0.5u
 
 * input clamp, on in power-down only
-* It follows en, as the limiter headers do, so it never pulls on a powered stage 3.
-XCLP inp enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCLN inn enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A pass gate between inp and inn, so the clamp has no path to vss. Clamping to vss drew about
+* 1 uA at fast from vcc through the detector loads and the neutralising units of all three stages.
+XCLN inp enb inn vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low levels
+XCLP inp en inn vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; high levels, 1 nA at fast with en high and 0.3 V across
 XEN en enb vddl vss naktu_c2c_inv wn=0.15u wp=0.3u ; small beside the clamp gates, so en's edge does not kick enb past vddl
 XRUN run runb vddl vss naktu_c2c_inv wn=2u wp=4u ; holds runb against the kick from cmpxb
 
