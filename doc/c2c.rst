@@ -25,8 +25,8 @@ The signal passes four parts:
 All bias comes from ``ic2c`` (20 uA from iref) through one hv mirror. The input pair's gates
 are ``inp`` and ``inn``, behind 200 ohm rppd gate stoppers.
 
-In power-down hv clamps pull inp and inn to vss. The clamps follow en, as the limiter headers
-do, so they never pull on a powered stage 3. Data is held low by the gating until run. No
+In power-down a pass gate shorts inp to inn (see Input clamp). It follows en, as the limiter
+headers do, so it never loads a powered stage 3. Data is held low by the gating until run. No
 sg13_lv gate ever connects to a vcc-domain net.
 
 Averaged decision
@@ -69,11 +69,39 @@ gate-drain overlap before the output moves, and the first cut's largest sg13_lv 
 * datax carries the MIM capacitor above,
 * runb takes the upper pMOS of XI1X, and XRUN is twice as wide, so cmpxb's data-rate swing no
   longer kicks runb,
-* XEN, which drives only the clamp gates, is a minimum inverter, so en's edge does not lift enb
+* XEN, which drives only a clamp gate, is a minimum inverter, so en's edge does not lift enb
   past vddl.
 
 The output inverter's pMOS went from 3.1 to 3.3 um to even out the rise and fall delays between
 slow and fast after these changes.
+
+Input clamp
+-----------
+
+In power-down the limiter's headers and tails are off, so only junction leakage sets the stage-3
+outputs. The first cut clamped inp and inn to vss while run was low, which held the input pair off
+until the chain was biased. Since the input pair is sg13_hv and the clamp follows en, its job is
+only to keep the pair's gates from floating apart in power-down, so that the pair sits balanced
+with no tail current while run holds data low.
+
+A clamp to vss, however, closed a path from vcc through R_L and the neutralising units of stages
+1, 2 and 3, each a collector-base junction forward-biased from a higher input to a lower output,
+and on through the stoppers to vss. At fast it took about 1.07 uA from vcc, more than half of the
+receiver's power-down current.
+
+The clamp is therefore a pass gate between inp and inn: an hv nMOS on enb and an hv pMOS on en,
+0.5/1 um each, with the pMOS bulk on vcc. It holds the two inputs together and has no path to
+either supply, so the junction chain carries only what the stage-3 nodes leak. The nMOS passes the
+low levels (the c2c bench holds the inputs at 0 V in power-down) and the pMOS the high ones. With
+en high the nMOS is off and the pMOS gate sits about 0.3 V below the higher input. There the pMOS
+leaks about 1 nA at fast with the full 0.3 V swing across it (a dc sweep of the device alone), a
+negligible load beside stage 3's 500 ohm.
+
+In the sleep bench at fast the inputs now settle together at 0.51 V (within 0.1 nV of each other),
+with the stage-3 outputs and their load supply, and the input pair's drains stay at vddl with no
+tail current (a copy of the sleep deck at fast with the c2c's nodes printed, revision 231245a, not
+committed). The receiver's power-down current at fast fell from 1.99 to 0.92 uA (see Power-down
+current with a 0.7% margin in the design failures).
 
 Ports
 -----
@@ -81,12 +109,12 @@ Ports
 ========  ==========  ===============================================
 Port      Level       Function
 ========  ==========  ===============================================
-vcc       supply      not used inside, kept for the common port order
+vcc       supply      bulk of the clamp pMOS only
 vddl      supply      every stage
 vss       supply      ground
 o3p/o3n   vcc - 0.15  stage 3 outputs
 ic2c      diode       20 uA from the bias block, zero in power-down
-en        vddl        low: clamp the inputs
+en        vddl        low: short inp to inn
 run       vddl        low: hold data low
 search    vddl        high: average data into decision
 data      vddl        CMOS data, high for carrier, unretimed
@@ -108,15 +136,15 @@ at 50 ns. While searching, the input steps up at 55 ns and down at 65 ns, then c
 2.5 Gb/s (+-0.3 V differential, 30 ps edges) starts at 100 ns with data loaded by 20 fF. Delays
 run from the input's zero crossing to data at vddl/2, averaged over three edges of each sense.
 
-From the full run of revision 9dded0a (the c2c bench holds no core, so the core's extraction does
-not reach it):
+From the worktree run of revision 231245a, with the pass-gate clamp (the c2c bench holds no core,
+so the core's extraction does not reach it):
 
 =====================================  =====  =====  =====
 Figure (c2c bench, schematic)          tt     slow   fast
 =====================================  =====  =====  =====
-Rising delay (ps)                      323.9  391.9  277.3
-Falling delay (ps)                     322.2  375.3  293.7
-Edge mismatch (ps)                     1.7    16.6   16.3
+Rising delay (ps)                      324.1  392.1  277.6
+Falling delay (ps)                     322.5  375.5  293.9
+Edge mismatch (ps)                     1.7    16.6   16.4
 Data while run low (V)                 0.000  0.000  0.000
 Largest lv oxide (V)                   1.259  1.243  1.308
 Decision delay, input up (ns)          3.45   4.45   2.84
@@ -129,10 +157,16 @@ Power-down current (nA)                -169   -269   2298
 Active power (mW)                      0.85   0.74   0.98
 =====================================  =====  =====  =====
 
-The power-down figure is printed by the bench and judged by no row. In that run it came out
+The full run of revision 9dded0a, with the clamp to vss, gave the same figures except for delays
+0.2 to 0.3 ps shorter (323.9, 391.9 and 277.3 ps rising, 322.2, 375.3 and 293.7 ps falling) and
+an edge mismatch of 16.3 ps at fast. The pass gate puts one more junction on each input, the
+likely cause.
+
+The power-down figure is printed by the bench and judged by no row. In both runs it came out
 negative at tt and slow and at 2.3 uA at fast, where the c2c's development runs had given 2 to
 80 nA; the cause was not looked into. The receiver's power-down current is the sleep bench's
-(0.89 uA from vddl at fast in the same run, row sleep_current).
+(0.92 uA from both supplies at fast, 0.89 uA of it from vddl, worktree run of revision 231245a,
+row sleep_current).
 
 With the clamp on run, as in the first cut, the same bench at tt takes 53 uA from the stage-3
 outputs between en and run. The power-down current rises from 49.6 to 80.5 nA at fast with the

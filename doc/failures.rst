@@ -290,15 +290,45 @@ the last ramp returned from -80 uA to zero in 1 ns, ten times its own rate. Fix:
 
 Power-down current with a 0.7% margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The sleep bench at fast gives 1.99 uA against 2 uA, 1.10 uA of it from vcc, where the first cut
+The sleep bench at fast gave 1.99 uA against 2 uA, 1.10 uA of it from vcc, where the first cut
 drew 0.03 uA (full run of revision 9dded0a; the schematic gives the same in an operating point).
 The neutralising units have their base and emitter on one stage's input and their collector on
-its opposite output. In power-down the c2c clamp holds the stage-3 outputs at vss, so from vcc
+its opposite output. In power-down the c2c clamp held the stage-3 outputs at vss, so from vcc
 through R_L, the stage-1, stage-2 and stage-3 neutralising units (each a forward C-B junction
-between a higher input and a lower output) and the clamp there is a path of three junctions in
-series, about 0.27 uA in each unit at 85 C and 1.58 V. The row still holds. Clamping the c2c
-inputs to each other rather than to vss, or off in power-down, would break the path; not tried
-yet.
+between a higher input and a lower output) and the clamp there was a path of three junctions in
+series, about 0.27 uA in each unit at 85 C and 1.58 V.
+
+Fix: the clamp is now a pass gate between inp and inn, an hv nMOS on enb and an hv pMOS on en
+(see Input clamp in the CML-to-CMOS stage document). It keeps the input pair's gates together in
+power-down and has no path to vss, so the chain carries only leakage.
+
+==================================  =======  =======
+Sleep bench at fast (uA)            59a3413  231245a
+==================================  =======  =======
+Both supplies                       1.985    0.915
+vcc                                 1.096    0.024
+vddl                                0.889    0.891
+==================================  =======  =======
+
+Both columns are worktree runs of ``signoff sim signoff/naktu.toml sleep --corner fast`` with the
+extracted core. The row now has a margin of 54%. vddl rose by 1.4 nA, most likely in the input
+pair's tail device, whose drain now sits at 0.29 V with the pair's gates at 0.51 V (a copy of the
+sleep deck with the c2c's nodes printed, not committed).
+
+The other rows that the clamp can reach, on revision 231245a (worktree runs):
+
+* c2c at tt, slow and fast (schematic): edge mismatch 16.6 ps worst (slow), no failed decision
+  check, decision delay 4.45 ns worst (slow), largest lv oxide 1.308 V (fast). The delays are 0.2
+  to 0.3 ps longer than with the clamp to vss (Bench and results in the CML-to-CMOS stage document).
+* startup at tt, slow and fast (extracted core): largest lv oxide 1.204, 1.144 and 1.263 V, bias
+  settling 31.65, 39.05 and 26.05 ns, and at every corner no bias_ok or ready without iref and
+  bias_ok once iref returns. Revision 59a3413 gave the same within 1 mV, and 38.95 ns at slow.
+* link at fast, 2.5 Gb/s and 30 mV (extracted core): no bit errors, ready at 133.4 ns, jitter
+  32.0 ps (31.9 ps in the full run of revision 9dded0a), threshold at 0.397 of the one level,
+  least limiter V_CE 0.561 V and 7.31 mW.
+
+Not run on this revision: link at tt and slow, linkres, offset, ac, noise, dac, bias, core and the
+crossed corners.
 
 CPU time (link_cpu, offset_cpu, ci_cpu; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
