@@ -85,5 +85,5 @@ thirds the value gave the chain a time constant up to o3 of 54 ps at tt and a li
 cut.
 
 Each stage's load supply comes through its own sg13_hv pMOS header (300 µm, about 27 mV drop)
-with 0.6 pF of MIM decoupling. The headers are off in power-down, which keeps the c2c clamp from
-pulling current through the loads.
+with 0.6 pF of MIM decoupling. The headers are off in power-down, so the loads draw no current
+from vcc while the c2c's input clamp ties the stage-3 outputs together.

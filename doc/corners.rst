@@ -63,6 +63,14 @@ values) converged at both, but to another state: a base ratio of 0.558 and a tim
 as a failure of the bench (pending ``crossing_ac_operating_point``): tt_wcs lies between tt and
 slow, where the base ratio is 0.926 and 0.852 and the time constant 28.9 and 35.5 ps.
 
+A later try on the tt_wcs deck of revision 59a3413 (hand runs, extracted core) seeded the
+operating point with the tt solution of the same bench. With every schematic net of the receiver
+(389 nets, the extracted core's own nets left out) it converged in gmin stepping and gave a base
+ratio of 0.918 (0.967 at most), a detector time constant of 31.5 ps and a limiter gain of 162,
+all inside their rows. With only the 36 nets at the receiver's and the front end's ports, or
+those and the bias block's nets, it failed as before. A nodeset of 389 named nets would break at
+every schematic edit, so the bench does not carry it.
+
 c2c_lv_oxide at ff_cold is 1.319 V against 1.32 V, the closest of any figure to its limit.
 
 Link with a residual offset

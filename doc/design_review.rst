@@ -77,7 +77,7 @@ case below has the test or run that shows it, or stands on the pending list in
        without iref, when the logic would also calibrate on a dead chain.
      - moderate
      - The c2c input pair is sg13_hv, so no thin oxide sees the vcc domain. bias_ok gates the
-       search, and run releases the c2c clamp. The headers follow en, because with the tails up
+       search, and en releases the c2c input clamp. The headers follow en, because with the tails up
        and the headers off stage 1 draws its tail current through the detector loads.
      - ``startup`` at every corner with en toggling and iref 100 ns late prints
        ``lv_oxide_max_v``; the logic bench has a case in which bias_ok never rises.
