@@ -74,8 +74,8 @@ xq2_30 pg vb e2 vss npn13G2 Nx=1 selft=0
 xq2_31 pg vb e2 vss npn13G2 Nx=1 selft=0
 xq2_32 pg vb e2 vss npn13G2 Nx=1 selft=0
 xr_ptat e2 vss vss rppd w=2u l=19.6u b=0   ; 53.8 mV / 21 uA
-xm1 pg pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 21 uA, so its gm outweighs the 32 collectors on pg
-xm2 vb pg vcc vcc sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; 4 x M1, with the unit counts a density ratio of 8
+xm1 pg pg vcc vcc sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 21 uA, 4x the area of the first cut for matching, which slows pg
+xm2 vb pg vcc vcc sg13_hv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u   ; 4 x M1, with the unit counts a density ratio of 8
 xc_pg pg vss cparasitic c=5f
 xc_vb vb vss cparasitic c=10f
 
@@ -98,7 +98,7 @@ xoff_pg pg enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 xoff_vb vb enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PTAT relay to the output gate line po
-xrelay nd pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 21 uA, as wide as M1 for matching
+xrelay nd pg vcc vcc sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 21 uA, M1's size for matching
 xnd nd nd vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; long, for matching
 xnm po nd vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 42 uA into the po diode
 xpd po po vcc vcc sg13_hv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u   ; 0.15 V overdrive leaves itl headroom at slow
@@ -144,7 +144,7 @@ xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.
 * The loop xq_flat, xq_sense, xq_det, xq1 sets J_flat J_det = J_sense J_q1, and xq1 is the core's
 * own diode at 4 I_ptat. xn_emit holds xq_sense at its PTAT collector current, in triode with emit
 * at V_T ln 4 (30 to 43 mV), because a stacked loop would need two V_BE under 1.43 V.
-xp_sense sense pg vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one M1 finger, 10.5 uA PTAT
+xp_sense sense pg vcc vcc sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; half of M1, 10.5 uA PTAT
 xq_sense1 sense flat emit vss npn13G2 Nx=1 selft=0   ; 0.66 uA a unit, a quarter of the flat density
 xq_sense2 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense3 sense flat emit vss npn13G2 Nx=1 selft=0
