@@ -115,24 +115,16 @@ xp_itl itl_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98
 * resistor current is taken by difference. vbe gets a PTAT current, and a copy of what its own
 * diode keeps is subtracted from a larger PTAT current at the flat and idac nodes.
 xp_vbe vbe po vcc vcc sg13_hv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u   ; 21 uA, 1.4 V_BE/R at 27 C so the diode keeps current when cold
-xq_vbe1 vbe vbe vss vss npn13G2 Nx=1 selft=0   ; eight units, so that a copy matches to 5% (1 sigma)
+xq_vbe1 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq_vbe2 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq_vbe3 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq_vbe4 vbe vbe vss vss npn13G2 Nx=1 selft=0
-xq_vbe5 vbe vbe vss vss npn13G2 Nx=1 selft=0
-xq_vbe6 vbe vbe vss vss npn13G2 Nx=1 selft=0
-xq_vbe7 vbe vbe vss vss npn13G2 Nx=1 selft=0
-xq_vbe8 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xr_vbe vbe vss vss rppd w=0.5u l=86u b=0   ; 15 uA of V_BE/R at 27 C
-xp_flat flat po vcc vcc sg13_hv_pmos w=35u l=0.5u ng=3 as=8.4p ad=8.4p ps=48.1u pd=48.1u   ; its excess over xp_vbe sets the PTAT share, and makes up V_T ln 2 of the eight-unit diode
+xp_flat flat po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u   ; the PTAT share is set by its excess over xp_vbe
 xq_sub1 flat vbe vss vss npn13G2 Nx=1 selft=0   ; copies of the vbe diode, as many units
 xq_sub2 flat vbe vss vss npn13G2 Nx=1 selft=0
 xq_sub3 flat vbe vss vss npn13G2 Nx=1 selft=0
 xq_sub4 flat vbe vss vss npn13G2 Nx=1 selft=0
-xq_sub5 flat vbe vss vss npn13G2 Nx=1 selft=0
-xq_sub6 flat vbe vss vss npn13G2 Nx=1 selft=0
-xq_sub7 flat vbe vss vss npn13G2 Nx=1 selft=0
-xq_sub8 flat vbe vss vss npn13G2 Nx=1 selft=0
 xq_flat1 flat flat vss vss npn13G2 Nx=1 selft=0   ; 22 uA at every temperature, 2.8 uA a unit
 xq_flat2 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat3 flat flat vss vss npn13G2 Nx=1 selft=0
@@ -141,15 +133,11 @@ xq_flat5 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat6 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat7 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat8 flat flat vss vss npn13G2 Nx=1 selft=0
-xp_idac idac_m po vcc vcc sg13_hv_pmos w=35u l=0.5u ng=3 as=8.4p ad=8.4p ps=48.1u pd=48.1u
+xp_idac idac_m po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u
 xq_dac1 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac2 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac3 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac4 idac_m vbe vss vss npn13G2 Nx=1 selft=0
-xq_dac5 idac_m vbe vss vss npn13G2 Nx=1 selft=0
-xq_dac6 idac_m vbe vss vss npn13G2 Nx=1 selft=0
-xq_dac7 idac_m vbe vss vss npn13G2 Nx=1 selft=0
-xq_dac8 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the DAC's sinks would otherwise leak while their gate line decays
 
 * translinear cell, idet = I_ptat^2 / I_flat
