@@ -44,6 +44,14 @@ loop gain at the operating point is 1/(1 + ln 8) = 0.32. Each leg holds separate
 because the kit draws a 10% area error for each instance, and with 16 against 32 units the
 ΔV_BE error is 1.5% (1σ).
 
+M1, M2, the relay and xp_sense are 1 µm long and twice as wide as in the first cut. A threshold
+error of M1 reaches idet through both copies that feed the translinear cell, so these devices set
+most of idet's spread over mismatch (see Mismatch), and four times the area halves their share.
+The price is a slower pg node. The kick ends later, pg undershoots its final value, and the
+currents then relax with a time constant of about 5.6 ns at slow, against 3 ns with the 0.5 µm
+mirror (bias.sp at slow, waveforms of hand runs). A 2 µm kick gained 2.4 ns for a larger overshoot, and a 0.5 µm one lost
+5 ns (see the design failures, One level over mismatch at fast).
+
 The zero-current state is the loop's second equilibrium. One more unit on vb (xup_q) feeds a
 pMOS mirror whose output is compared with a weak nMOS sink of about 1 µA. While the copy is
 below the sink, a NOR of that node and the inverted enable pulls pg down, and the kick ends near
@@ -118,7 +126,7 @@ Device             Size                   Current      Reason
 Q1                 16 x npn13G2 Nx=1      84 µA        density 8 times Q2, separate draws
 Q2                 32 x npn13G2 Nx=1      21 µA        ΔV_BE error 1.5% (1σ)
 R                  rppd 2 µm x 19.6 µm    21 µA        53.8 mV across it at 27 C
-M1, M2             8, 32 µm / 0.5 µm      21, 84 µA    short, because pg sets the settling time
+M1, M2             16, 64 µm / 1 µm       21, 84 µA    four times the first cut's area, for matching
 po diode           52 µm / 0.5 µm         42 µA        0.15 V overdrive for itl headroom
 itl1, itl pMOS     64 µm / 0.5 µm         50 µA        1.23 x po diode
 xp_vbe             26 µm / 0.5 µm         21 µA        1.4 V_BE/R at 27 C
@@ -127,7 +135,7 @@ xq_vbe             4 x npn13G2 Nx=1       5.6 µA       kept by the diode at 27 
 xp_flat, xp_idac   34.5 µm / 0.5 µm       28 µA        excess over xp_vbe sets the PTAT share
 xq_sub, xq_dac     4 x npn13G2 Nx=1       5.6 µA       copies of xq_vbe
 xq_flat            8 x npn13G2 Nx=1       22 µA        flat density 2.8 µA a unit
-xp_sense           4 µm / 0.5 µm          10.6 µA      one M1 finger
+xp_sense           8 µm / 1 µm            10.6 µA      half of M1
 xq_sense           16 x npn13G2 Nx=1      10.6 µA      a quarter of the flat density
 xn_emit            16 µm / 0.45 µm        31 µA        triode at 35 mV, xp_sense keeps 0.5 V at slow
 xq_det             16 x npn13G2 Nx=1      20 µA        a quarter of Q1's density
@@ -153,29 +161,33 @@ en low, en rises at 100 ns and falls at 300 ns. The tracking figures are idet R_
 T0 = 300.15 K and idac R_L, where R_L is an rppd of the detector loads' geometry in the same run.
 
 =====================================  ========  ========  ========
-Figure (bias.sp, full run of 9dded0a)  tt        slow      fast
+Figure (bias.sp)                       tt        slow      fast
 =====================================  ========  ========  ========
-idet (µA)                              168.3     108.3     272.2
-itl1, itl (µA)                         50.3      36.8      69.1
-idac (µA)                              22.0      19.3      24.6
+idet (µA)                              169.5     110.5     270.5
+itl1, itl (µA)                         50.7      37.5      69.1
+idac (µA)                              22.0      19.5      24.5
 ic2c (µA)                              19.7      18.8      20.5
-idet R_L (T0/T)^2 (mV)                 73.97     72.83     76.71
-idac R_L (mV)                          9.66      9.25      9.85
-settling of idet to 1% (ns)            28.1      32.6      26.0
-settling of idac to 1% (ns)            28.7      37.3      11.6
-settling of itl1, itl to 1% (ns)       18.8      22.2      16.4
-bias_ok after en (ns)                  10.6      12.6      10.4
+idet R_L (T0/T)^2 (mV)                 74.49     74.29     76.21
+idac R_L (mV)                          9.69      9.34      9.85
+settling of idet to 1% (ns)            40.3      45.3      36.9
+settling of idac to 1% (ns)            24.1      27.4      23.5
+settling of itl1, itl to 1% (ns)       33.5      38.1      30.0
+bias_ok after en (ns)                  15.1      16.1      15.4
 V_DS of the idet pMOS (V)              0.77      0.65      0.91
-V_DS of the itl pMOS (V)               0.40      0.34      0.44
-power from both supplies (µW)          890       614       1334
-power-down current (nA)                13.2      11.3      23.2
+V_DS of the itl pMOS (V)               0.39      0.34      0.44
+power from both supplies (µW)          896       624       1329
+power-down current (nA)                13.2      11.3      23.1
 =====================================  ========  ========  ========
 
+The figures come from a worktree run of revision 924a92c (``signoff sim`` at tt, slow and fast).
 The project rows bias_settle (50 ns) and idet_scale (70.1 to 77.5 mV, for the 439 ohm loads of
-this revision) hold these figures, with
-bias_sleep (100 nA). Power includes the currents delivered to the loads. Power-down current is
-the mean supply current 250 to 300 ns after en fell. idac settles last at tt and slow, because
-it waits for po and then charges the gates of the DAC's 87 units.
+this revision) hold these figures, with bias_sleep (100 nA). Power includes the currents
+delivered to the loads. Power-down current is the mean supply current 250 to 300 ns after en
+fell. idet settles last at every corner, because the 1 µm pg mirror leaves the core slower (see
+PTAT core), and the translinear cell then follows. In the full run of revision 9dded0a, with the
+0.5 µm mirror, the slowest current at slow was idac at 37.3 ns, and idet settled in 32.6 ns. The
+longer mirror also moved idet R_L (T0/T)^2 from 72.83 to 74.29 mV at slow and from 76.71 to
+76.21 mV at fast, because its copies lose less to channel-length modulation.
 
 The table below gives the tracking figure for idet relative to tt at 27 C, over temperature and
 the rppd corners, from runs made while the block was designed (with the 375 ohm loads of that
@@ -189,13 +201,15 @@ idet R_L (T0/T)^2 against tt     −20 C      27 C       85 C
 tt                               +0.5%      0          +1.0%
 rppd wcs                         0.0%       −0.3%      +0.8%
 rppd bcs                         +1.1%      +0.4%      +1.2%
-slow corner (ss, wcs, 1.43 V)    −1.6%
-fast corner (ff, bcs, 1.58 V)                          +3.8%
+slow corner (ss, wcs, 1.43 V)    −0.3%
+fast corner (ff, bcs, 1.58 V)                          +2.3%
 ===============================  =========  =========  =========
 
-idac R_L moves by −2.1% to +0.9% over the same nine tt and rppd runs and by −4.3% and +2.0% at
-slow and fast. The process and supply corners move idet most, through the channel-length
-modulation of the pMOS copies, whose drains sit at different voltages from their diodes.
+The slow and fast rows come from the run of revision 924a92c above, and the others were made with
+the 0.5 µm pg mirror. idac R_L moves by −2.1% to +0.9% over the same nine tt and rppd runs and by
+−3.6% and +1.7% at slow and fast (revision 924a92c). The process and supply corners move idet
+most, through the channel-length modulation of the pMOS copies, whose drains sit at different
+voltages from their diodes.
 
 The whole-receiver start-up (benches/startup.sp, signoff sim at slow, schematic) settled every
 bias current to 1% in 38.9 ns (row bias_startup, 50 ns) after the first en rise and in 37.6 ns
@@ -206,34 +220,46 @@ outputs to detp and detn.
 Mismatch
 ~~~~~~~~
 
-Mismatch samples of bias.sp (all kit mismatch sections), run by hand, 20 at tt (seeds 1 to 20)
-and 10 at fast (seeds 1 to 10):
+The 20 fixed seeds of bias.sp at slow and at fast (``signoff sim signoff/naktu.toml bias --corner
+slow,fast --samples 20``, schematic, every kit mismatch section) give the spreads below. The
+0.5 µm column is a worktree run of revision 59a3413, the 1 µm column one of revision 7b3d951,
+which holds the same devices as 924a92c.
 
-==========  =============  ============  ===============  ==============
-Output      tt mean (µA)   tt σ/mean     fast mean (µA)   fast σ/mean
-==========  =============  ============  ===============  ==============
-idet        170.5          8.6%          276.7            10.8%
-idac        21.92          3.6%          24.53            4.3%
-==========  =============  ============  ===============  ==============
+==========  ===============  ===============  ===============  ===============
+σ/mean      slow, 0.5 µm pg  slow, 1 µm pg    fast, 0.5 µm pg  fast, 1 µm pg
+==========  ===============  ===============  ===============  ===============
+idet        9.1%             7.2%             8.8%             7.5%
+idac        3.9%             3.2%             5.1%             4.8%
+==========  ===============  ===============  ===============  ===============
+
+Over the seeds idet ran from 92 to 134 µA at slow and 238 to 333 µA at fast with the 0.5 µm
+mirror, and from 99 to 128 µA and 238 to 317 µA with the 1 µm one. A σ from 20 seeds is good to
+about ±16% of itself, and every added device reshuffles the draws of the others, so the table
+resolves a change of a fifth and not much less.
 
 idet spreads more than the first cut's PTAT idet (3.1%), because the square doubles the errors
-of the PTAT copies and the translinear cell adds its own. The pg mirror is the largest term. A
-threshold error of M1 moves both copies that feed the cell, M2 (into Q1) and xp_sense, and the
-4 µm xp_sense adds its own, together about 6%. The cell's four devices carry the kit's 10% area
-draw for every unit, 10% √(1/8 + 3/16) = 5.6%. Two ways to narrow it both cost something. Larger
-M1, M2 and xp_sense slow the core, whose pg node sets the settling time, and more translinear
-units cost simulator time like any other device. Over the 20 samples at tt idet ran from
-146 to 207 µA, which moves the detector's one level by −13% to +23%.
+of the PTAT copies and the translinear cell adds its own. With the 0.5 µm mirror the largest term
+was the pg mirror. A threshold error of M1 moves both copies that feed the cell, M2 (into Q1) and
+xp_sense, and xp_sense adds its own, together about 6%. Four times the area halves that term.
+What is left is mostly the cell's four devices, which carry the kit's 10% area draw for every
+unit, 10% √(1/8 + 3/16) = 5.6%, then the flat current and the core's ΔV_BE, which the square
+doubles to about 3%. More translinear units did not pay (see the design failures, One level over
+mismatch at fast).
 
-The idac spread grows when hot, where xq_dac copies about half of the flat current from xq_vbe
-with 7% of area mismatch between four and four units. Eight units a side would bring it near
-3.5% for twelve more units. The DAC's steps spread the same way over its own mismatch samples.
+The idac spread grows when hot, where the V_BE diode keeps about half of the flat current and its
+copy is subtracted from a larger PTAT current. A hand run at fast with mismatch kept on one group
+of devices at a time (``mm_ok=0`` on the others, six seeds, revision 7b3d951) gave 4.5% for
+idac with every device, 2.9% from the PTAT copies on po (the po diode, xp_vbe, xp_flat and
+xp_idac), 2.1 to 3.2% from xq_vbe and its copies, and 0.1% from xr_vbe. So eight units a side,
+which halve only the unit term, gave no gain that the seeds resolve. The copies on po keep the
+0.5 µm length of their diode, because at the same W/L a 1 µm copy carries less current by an
+amount that depends on the corner. Larger copies need a 1 µm diode of their own.
 
 Not done
 --------
 
-The layout is not drawn. The mismatch runs of the block alone are hand runs, not a sign-off row.
-The offset bench's one-level row sees the idet spread, and in the full run of revision 9dded0a it
-missed at fast (6.74 to 9.69 mV against 7.9 mV; see the design failures), as did the DAC's mean
-step over its seeds, which sees the idac spread. The
-loop-gain figures come from a hand run of a copy with the loop opened, which no bench repeats.
+The layout is not drawn. The mismatch runs of the block alone are bias-bench runs with seeds, not
+a sign-off row. The offset bench's one-level row sees the idet spread and still misses at fast
+(see the design failures), as does the DAC's mean step over its seeds, which sees the idac
+spread. The loop-gain figures come from a hand run of a copy with the loop opened, made with the
+0.5 µm xp_sense, which no bench repeats.

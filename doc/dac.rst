@@ -106,11 +106,17 @@ Capacitance on coln (fF)       21.9   22.5   21.4
 Power-down current (nA)        9.7    9.2    15.5
 =============================  =====  =====  =====  ==================================
 
+With the 1 µm pg mirror of the bias block (worktree run of revision 924a92c, dac bench at tt,
+slow and fast) the mean step is 0.742, 0.709 and 0.756 mV and the carry error 0.016, 0.047 and
+0.013 mV. The slow step rose by 0.006 mV because idac R_L did, and the other figures of the
+table moved by less than 0.01 mV or 1%. Over the 20 seeds of that revision dacmm gives
+DACMM_FINAL.
+
 The steps track the load resistor through the bias block's flat current. They span 0.703 to
 0.756 mV over the corners, inside the dac_step row (0.675 to 0.825 mV), and the step at slow is
 the lowest. Over the mismatch seeds the mean step leaves the row at both ends (dac_step_mismatch,
 pending): the spread is mostly the bias block's idac (see its notes), on a slow corner that sits
-6% under the nominal 0.75 mV.
+6% under the nominal 0.75 mV. The attempts to narrow and centre it are in the design failures.
 
 The nominal step errors are not mismatch. The sinks' switching kicks the idac line, which then
 recovers over a few nanoseconds, and 10 ns after a code change x is still a few hundredths of a

@@ -133,7 +133,7 @@ xq_flat5 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat6 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat7 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat8 flat flat vss vss npn13G2 Nx=1 selft=0
-xp_idac idac_m po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u
+xp_idac idac_m po vcc vcc sg13_hv_pmos w=33.7u l=0.5u ng=3 as=8.088p ad=8.088p ps=46.37u pd=46.37u   ; 0.8 um under xp_flat, a smaller PTAT share that lifts the slow step against the fast one
 xq_dac1 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac2 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac3 idac_m vbe vss vss npn13G2 Nx=1 selft=0
