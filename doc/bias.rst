@@ -24,7 +24,7 @@ iref          in     vcc        50 µA from the bench, sunk by a diode to vss, a
 en            in     vddl       high is active
 idet          out    current    168 µA at 27 C (tt), as T^2/R, into the core's 16-unit reference diode
 itl1, itl     out    current    50 µA PTAT at 27 C into the stage-1 and stage-2/3 tail diodes
-idac          out    current    22 µA, flat over temperature and as 1/R over the rppd corners
+idac          out    current    21.4 µA, flat over temperature and as 1/R over the rppd corners
 ic2c          out    current    20 µA from iref
 hdrb          out    vcc        vss while en is high, vcc otherwise
 bias_ok       out    vddl       high once the iref copy and the PTAT copy are both up
@@ -46,11 +46,11 @@ because the kit draws a 10% area error for each instance, and with 16 against 32
 
 M1, M2, the relay and xp_sense are 1 µm long and twice as wide as in the first cut. A threshold
 error of M1 reaches idet through both copies that feed the translinear cell, so these devices set
-most of idet's spread over mismatch (see Mismatch), and four times the area halves their share.
-The price is a slower pg node. The kick ends later, pg undershoots its final value, and the
-currents then relax with a time constant of about 5.6 ns at slow, against 3 ns with the 0.5 µm
-mirror (bias.sp at slow, waveforms of hand runs). A 2 µm kick gained 2.4 ns for a larger overshoot, and a 0.5 µm one lost
-5 ns (see the design failures, One level over mismatch at fast).
+most of idet's spread over mismatch (see Mismatch), and four times the area halves their share. The
+price is a slower pg node. The kick ends later, pg undershoots its final value, and the currents
+then relax with a time constant of about 5.6 ns at slow, against 3 ns with the 0.5 µm mirror
+(bias.sp at slow, waveforms of hand runs). A 2 µm kick gained 2.4 ns for a larger overshoot, and a
+0.5 µm one lost 5 ns (see the design failures, One level over mismatch at fast).
 
 The zero-current state is the loop's second equilibrium. One more unit on vb (xup_q) feeds a
 pMOS mirror whose output is compared with a weak nMOS sink of about 1 µA. While the copy is
@@ -80,6 +80,12 @@ xp_vbe gives 1.4 times V_BE/R at 27 C. The diode must keep some current when col
 is highest and the PTAT feed lowest, and it keeps 0.8 µA at slow (ss, wcs, −20 C). The price is
 the hot end, where the diode keeps about half of the flat current, so the xq_vbe to xq_dac area
 mismatch reaches idac there (see Mismatch).
+
+xp_idac is 0.8 µm narrower than xp_flat, so idac carries about 0.65 µA less PTAT current than the
+flat node (21.4 µA at tt). The smaller PTAT share lifts the DAC step at slow (cold) against fast
+(hot) by about 1%, which centres the step's seeds between the two corners (see the design
+failures, DAC step over mismatch). At tt, idac R_L stays within 0.9% from −20 to 85 C, against
+1.3% with equal widths (bias.sp by hand at −20, 27 and 85 C).
 
 Translinear cell
 ----------------
@@ -132,7 +138,8 @@ itl1, itl pMOS     64 µm / 0.5 µm         50 µA        1.23 x po diode
 xp_vbe             26 µm / 0.5 µm         21 µA        1.4 V_BE/R at 27 C
 xr_vbe             rppd 0.5 µm x 86 µm    15.4 µA      V_BE/R share of the flat current
 xq_vbe             4 x npn13G2 Nx=1       5.6 µA       kept by the diode at 27 C
-xp_flat, xp_idac   34.5 µm / 0.5 µm       28 µA        excess over xp_vbe sets the PTAT share
+xp_flat            34.5 µm / 0.5 µm       28 µA        excess over xp_vbe sets the PTAT share
+xp_idac            33.7 µm / 0.5 µm       27.4 µA      less PTAT, centres the DAC step
 xq_sub, xq_dac     4 x npn13G2 Nx=1       5.6 µA       copies of xq_vbe
 xq_flat            8 x npn13G2 Nx=1       22 µA        flat density 2.8 µA a unit
 xp_sense           8 µm / 1 µm            10.6 µA      half of M1
@@ -165,21 +172,21 @@ Figure (bias.sp)                       tt        slow      fast
 =====================================  ========  ========  ========
 idet (µA)                              169.5     110.5     270.5
 itl1, itl (µA)                         50.7      37.5      69.1
-idac (µA)                              22.0      19.5      24.5
+idac (µA)                              21.4      19.1      23.7
 ic2c (µA)                              19.7      18.8      20.5
 idet R_L (T0/T)^2 (mV)                 74.49     74.29     76.21
-idac R_L (mV)                          9.69      9.34      9.85
-settling of idet to 1% (ns)            40.3      45.3      36.9
-settling of idac to 1% (ns)            24.1      27.4      23.5
-settling of itl1, itl to 1% (ns)       33.5      38.1      30.0
+idac R_L (mV)                          9.41      9.12      9.50
+settling of idet to 1% (ns)            40.4      45.4      36.9
+settling of idac to 1% (ns)            23.8      27.0      23.2
+settling of itl1, itl to 1% (ns)       33.5      38.1      30.1
 bias_ok after en (ns)                  15.1      16.1      15.4
 V_DS of the idet pMOS (V)              0.77      0.65      0.91
 V_DS of the itl pMOS (V)               0.39      0.34      0.44
-power from both supplies (µW)          896       624       1329
+power from both supplies (µW)          895       623       1328
 power-down current (nA)                13.2      11.3      23.1
 =====================================  ========  ========  ========
 
-The figures come from a worktree run of revision 924a92c (``signoff sim`` at tt, slow and fast).
+The figures come from a worktree run of revision f82c0f2 (``signoff sim`` at tt, slow and fast).
 The project rows bias_settle (50 ns) and idet_scale (70.1 to 77.5 mV, for the 439 ohm loads of
 this revision) hold these figures, with bias_sleep (100 nA). Power includes the currents
 delivered to the loads. Power-down current is the mean supply current 250 to 300 ns after en
@@ -205,9 +212,9 @@ slow corner (ss, wcs, 1.43 V)    −0.3%
 fast corner (ff, bcs, 1.58 V)                          +2.3%
 ===============================  =========  =========  =========
 
-The slow and fast rows come from the run of revision 924a92c above, and the others were made with
+The slow and fast rows come from the run of revision f82c0f2 above, and the others were made with
 the 0.5 µm pg mirror. idac R_L moves by −2.1% to +0.9% over the same nine tt and rppd runs and by
-−3.6% and +1.7% at slow and fast (revision 924a92c). The process and supply corners move idet
+−3.1% and +1.0% at slow and fast (revision f82c0f2). The process and supply corners move idet
 most, through the channel-length modulation of the pMOS copies, whose drains sit at different
 voltages from their diodes.
 
@@ -223,7 +230,8 @@ Mismatch
 The 20 fixed seeds of bias.sp at slow and at fast (``signoff sim signoff/naktu.toml bias --corner
 slow,fast --samples 20``, schematic, every kit mismatch section) give the spreads below. The
 0.5 µm column is a worktree run of revision 59a3413, the 1 µm column one of revision 7b3d951,
-which holds the same devices as 924a92c.
+whose pg mirror the later revisions keep. The narrower xp_idac of revision f82c0f2 was not run
+over these seeds.
 
 ==========  ===============  ===============  ===============  ===============
 σ/mean      slow, 0.5 µm pg  slow, 1 µm pg    fast, 0.5 µm pg  fast, 1 µm pg

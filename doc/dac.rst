@@ -13,7 +13,7 @@ Design
 ------
 
 Every current is a multiple of one unit sink, an sg13_hv nMOS of 0.8 µm by 4 µm at about 1 µA,
-mirrored from the bias block's flat current idac (22 µA at tt). The reference is 26 units behind
+mirrored from the bias block's flat current idac (21.4 µA at tt). The reference is 25 units behind
 a replica of the switches, so that it sees the same drain voltage as the sinks at every corner.
 Without the replica the reference sat at its own V_GS (0.95 V) against 0.3 V on the sinks, and
 the step came out 10% lower at slow than at fast, against 6.5% with it. There are 65 units:
@@ -60,7 +60,7 @@ vddl       supply       switch gates and inverters
 vss        supply       ground
 colp       vcc − V_BE   detp cascode emitter, sinks c units
 coln       vcc − V_BE   detn cascode emitter, sinks 64 − c units (65 − c while searching)
-idac       diode        22 µA from the bias block, zero in power-down
+idac       diode        21.4 µA from the bias block, zero in power-down
 t0..t5     vddl         code, t5 is the MSB
 search     vddl         adds one unit on coln while high
 =========  ===========  ==================================================
@@ -106,17 +106,21 @@ Capacitance on coln (fF)       21.9   22.5   21.4
 Power-down current (nA)        9.7    9.2    15.5
 =============================  =====  =====  =====  ==================================
 
-With the 1 µm pg mirror of the bias block (worktree run of revision 924a92c, dac bench at tt,
-slow and fast) the mean step is 0.742, 0.709 and 0.756 mV and the carry error 0.016, 0.047 and
-0.013 mV. The slow step rose by 0.006 mV because idac R_L did, and the other figures of the
-table moved by less than 0.01 mV or 1%. Over the 20 seeds of that revision dacmm gives
-DACMM_FINAL.
+The bias block and the reference have changed since that run: a 1 µm pg mirror, xp_idac at
+33.7 µm and a 25-unit reference (see the bias block and the design failures, DAC step over
+mismatch). A worktree run of revision f82c0f2 (dac bench at tt, slow and fast) gives a mean step
+of 0.749, 0.719 and 0.758 mV, a carry error of 0.016, 0.050 and 0.013 mV, a largest step error
+of 0.072, 0.156 and 0.051 mV and a span of 47.2, 45.3 and 47.8 mV. The capacitances and the
+power-down current moved by less than 1%. Over the 20 seeds of that revision dacmm gives 0.676
+to 0.775 mV at slow and 0.685 to 0.832 mV at fast, with one seed of 40 outside the row, and a
+carry error of 0.219 mV at most (``signoff sim signoff/naktu.toml dacmm --corner slow,fast
+--samples 20``).
 
-The steps track the load resistor through the bias block's flat current. They span 0.703 to
-0.756 mV over the corners, inside the dac_step row (0.675 to 0.825 mV), and the step at slow is
-the lowest. Over the mismatch seeds the mean step leaves the row at both ends (dac_step_mismatch,
-pending): the spread is mostly the bias block's idac (see its notes), on a slow corner that sits
-6% under the nominal 0.75 mV. The attempts to narrow and centre it are in the design failures.
+The steps track the load resistor through the bias block's flat current. Over the corners they
+stay inside the dac_step row (0.675 to 0.825 mV), and the step at slow is the lowest. Over the
+mismatch seeds the mean step still leaves the row at fast (dac_step_mismatch, pending). The
+spread is mostly the bias block's idac (see its notes), and the attempts to narrow it and to
+centre the slow step are in the design failures.
 
 The nominal step errors are not mismatch. The sinks' switching kicks the idac line, which then
 recovers over a few nanoseconds, and 10 ns after a code change x is still a few hundredths of a

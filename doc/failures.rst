@@ -267,39 +267,43 @@ the extracted run converges in 9 s.
 
 One level over mismatch at fast (offset_one_level; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Over the 20 seeds the offset bench's '1' level spans 4.80 to 6.95 mV at slow and 6.74 to 9.69 mV
-at fast (full run of revision 9dded0a, extracted core), against 4.8 to 7.9 mV. Without mismatch
-the link gives 5.40 mV at slow and 7.56 mV at fast. Two things add up: the PTAT-squared current
-and the fast corner's higher base ratio (1.02 against 0.88 at slow) put the fast level 40% above
-the slow one, and the detector current spreads by 9.1% (slow) and 8.8% (fast) of sigma over
-mismatch (bias bench, 20 seeds, worktree run of revision 59a3413; doc/bias.rst, Mismatch). The
-figures below are σ/mean of idet over the bias bench's 20 seeds (schematic). Attempts:
+Over the 20 seeds the offset bench's '1' level spans 4.80 to 6.95 mV at slow and 6.74 to 9.69 mV at
+fast (full run of revision 9dded0a, extracted core), against 4.8 to 7.9 mV. Without mismatch the
+link gives 5.40 mV at slow and 7.56 mV at fast. Two things add up: the PTAT-squared current and the
+fast corner's higher base ratio (1.02 against 0.88 at slow) put the fast level 40% above the slow
+one, and the detector current spreads by 9.1% (slow) and 8.8% (fast) of sigma over mismatch (bias
+bench, 20 seeds, worktree run of revision 59a3413; see the bias block, Mismatch). The figures below
+are σ/mean of idet over the bias bench's 20 seeds (schematic). Attempts:
 
-1. The pg mirror at four times the area. M1, M2, xp_sense and the relay went from 0.5 to 1 µm
-   long and twice as wide, which halves their threshold term at about the same overdrive. idet:
-   7.2% at slow and 7.5% at fast (worktree run of revision 7b3d951). bias_settle went from 37.3 to 45.3 ns at slow (46.6 ns on the slowest
-   seed), because the larger pg node lets the kick run on and the core relaxes from a deeper
-   overshoot. A 2 µm kick gave 42.9 ns, with idet peaking at 344 µA against 279 µA, and a
-   0.5 µm kick 50.5 ns (hand runs at slow, not committed). The kick was left as it is. Kept.
+1. The pg mirror at four times the area. M1, M2, xp_sense and the relay went from 0.5 to 1 µm long
+   and twice as wide, which halves their threshold term at about the same overdrive. idet: 7.2% at
+   slow and 7.5% at fast (worktree run of revision 7b3d951). bias_settle went from 37.3 to 45.3 ns
+   at slow (46.6 ns on the slowest seed), because the larger pg node lets the kick run on and the
+   core relaxes from a deeper overshoot. A 2 µm kick gave 42.9 ns, with idet peaking at 344 µA
+   against 279 µA, and a 0.5 µm kick 50.5 ns (hand runs at slow, not committed). The kick was left
+   as it is. Kept.
 2. Eight units in the V_BE diode and in each of its copies, xq_sub and xq_dac, with xp_flat and
    xp_idac at 35 µm to make up the V_T ln 2 that the diode loses at half the density (worktree run
-   of revision f971688). idet: 7.0% at slow and 5.8% at fast, for 12 more units, with
-   bias_settle at 47.6 ns at slow (49.2 ns on the slowest seed) and the startup bench at 47.2 ns.
-   Reverted in 924a92c, because the gain at fast is about one standard error of a 20-seed σ
-   and the DAC's spread, which this was mainly for, did not move (see DAC step over mismatch).
-3. Twice the translinear units where they cost least: xq_flat at 16 units and xq_sense at 32,
-   which leaves I_det unchanged and takes the cell's draw from 5.6% to 4.7% (on attempt 2, not
-   committed, fast only). idet: 6.1% at fast, no gain over attempt 2 for 24 more units.
+   of revision f971688). idet: 7.0% at slow and 5.8% at fast, for 12 more units, with bias_settle at
+   47.6 ns at slow (49.2 ns on the slowest seed) and the startup bench at 47.2 ns. Reverted in
+   924a92c, because the gain at fast is about one standard error of a 20-seed σ and the DAC's
+   spread, which this was mainly for, did not move (see DAC step over mismatch).
+3. Twice the translinear units where they cost least: xq_flat at 16 units and xq_sense at 32, which
+   leaves I_det unchanged and takes the cell's draw from 5.6% to 4.7% (on attempt 2, not committed,
+   fast only). idet: 6.1% at fast, no gain over attempt 2 for 24 more units.
 
-With attempt 1 the offset bench gives OFFSET_FIGURES. The row cannot be closed in the bias block.
-Without mismatch the offset bench's level at fast is already 7.52 mV, 4.9% under the top of the
-row (its planted cases at slow and fast, worktree run of revision 7b3d951, 5.59 mV at slow), and
-the core's own units (16 a side against the 16-unit reference diode) spread the level by about
-3% (σ) with no idet spread at all, so 20 seeds reach about 6% above the nominal. The level at
-fast must therefore come down, against the slow one or as a whole, and the idet spread must still
-roughly halve. The detector reference can move the level only within idet_scale (70.1 to
-77.5 mV, and it stands at 76.21 mV at fast), while R_L and the base ratio are in the core and the
-input. The row stands in ``signoff/pending``.
+With attempt 1 the offset bench gives 5.03 to 6.72 mV at slow and 6.73 to 9.28 mV at fast over the
+20 seeds (worktree run of revision 924a92c, extracted core), a spread of 7.7% and 8.2% (σ/mean) with
+five seeds outside, all at fast. The residual offset stayed within 0.87 mV. The DAC change of
+revision f82c0f2 leaves the one level alone, and the offset bench was not run again on it. The row
+cannot be closed in the bias block. Without mismatch the offset bench's level at fast is already
+7.52 mV, 4.9% under the top of the row (its planted cases at slow and fast, worktree run of revision
+7b3d951, 5.59 mV at slow), and the core's own units (16 a side against the 16-unit reference diode)
+spread the level by about 3% (σ) with no idet spread at all, so 20 seeds reach about 6% above the
+nominal. The level at fast must therefore come down, against the slow one or as a whole, and the
+idet spread must still roughly halve. The detector reference can move the level only within
+idet_scale (70.1 to 77.5 mV, and it stands at 76.21 mV at fast), while R_L and the base ratio are in
+the core and the input. The row stands in ``signoff/pending``.
 
 Offset seeds that stopped at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -365,30 +369,41 @@ fall latencies within 2.6 ps, no bit errors in either. The policy stays.
 
 DAC step over mismatch (dac_step_mismatch; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The row takes the mean step over the 20 seeds at slow and fast (``signoff sim
-signoff/naktu.toml dacmm --corner slow,fast --samples 20``, schematic). Revision 59a3413 gave
-0.647 to 0.771 mV at slow (sigma 0.027) and 0.685 to 0.840 mV at fast (sigma 0.040), four seeds
-outside 0.675 to 0.825 mV. The carry error holds (0.208 mV worst). The spread is idac's (3.9% at
-slow and 5.1% at fast in the bias block's seeds, doc/bias.rst), on a slow corner that sits 6%
+The row takes the mean step over the 20 seeds at slow and fast (``signoff sim signoff/naktu.toml
+dacmm --corner slow,fast --samples 20``, schematic). The revision that added the row gave 0.647 to
+0.771 mV at slow (sigma 0.027) and 0.685 to 0.840 mV at fast (sigma 0.040), four seeds outside 0.675
+to 0.825 mV. The carry error holds (0.208 mV worst). The spread is idac's (3.9% at slow and 5.1% at
+fast over the bias bench's seeds, worktree run of revision 59a3413), on a slow corner that sits 6%
 under the nominal 0.75 mV. Attempts:
 
-1. Eight units a side in the V_BE diode and its copies xq_sub and xq_dac, with xp_flat and
-   xp_idac at 35 µm to keep the flat current (worktree run of revision f971688, on the 1 µm pg
-   mirror): 0.659 to 0.762 mV at slow (sigma 0.024) and 0.690 to 0.836 mV at fast (sigma
-   0.041), two seeds outside, carry error 0.242 mV worst. idac over the bias bench's seeds:
-   3.5% at slow and 5.4% at fast. No gain at fast. A split by device group (doc/bias.rst,
-   Mismatch) shows why: the PTAT copies on po give as much of idac's spread as the diode units.
-   Reverted in 924a92c.
-2. The PTAT copies xp_vbe, xp_flat and xp_idac at 1 µm long and twice as wide (bias bench by
-   hand at tt, slow and fast without mismatch, not committed). At the same W/L a 1 µm copy of the
-   0.5 µm po diode carries much less, by an amount that depends on the corner: idac fell to
-   15.1 µA at slow, idet R_L (T0/T)^2 rose to 87 to 97 mV, and idac settled in 65 ns at slow.
-   Dropped before any seed run. A 1 µm diode of their own on a second PTAT relay would avoid
-   this, for a few more devices and another node to settle.
-3. The slow step centred: DAC_CENTRE_FIGURES
+1. Eight units a side in the V_BE diode and its copies xq_sub and xq_dac, with xp_flat and xp_idac
+   at 35 µm to keep the flat current (worktree run of revision f971688, on the 1 µm pg mirror):
+   0.659 to 0.762 mV at slow (sigma 0.024) and 0.690 to 0.836 mV at fast (sigma 0.041), two seeds
+   outside, carry error 0.242 mV worst. idac over the bias bench's seeds: 3.5% at slow and 5.4% at
+   fast. No gain at fast. A split by device group (see the bias block, Mismatch) shows why: the PTAT
+   copies on po give as much of idac's spread as the diode units. Reverted in 924a92c.
+2. The PTAT copies xp_vbe, xp_flat and xp_idac at 1 µm long and twice as wide (bias bench by hand at
+   tt, slow and fast without mismatch, not committed). At the same W/L a 1 µm copy of the 0.5 µm po
+   diode carries much less, by an amount that depends on the corner: idac fell to 15.1 µA at slow,
+   idet R_L (T0/T)^2 rose to 87 to 97 mV, and idac settled in 65 ns at slow. Dropped before any seed
+   run. A 1 µm diode of their own on a second PTAT relay would avoid this, for a few more devices
+   and another node to settle.
+3. The slow step centred (worktree run of revision f82c0f2, kept). xp_idac at 33.7 µm in place of
+   34.5 µm takes 0.65 µA of PTAT current out of idac, which lowers the hot step more than the cold
+   one, and one unit fewer in the DAC's reference (25) lifts every step by 4%. The dac bench gives
+   0.749, 0.719 and 0.758 mV at tt, slow and fast, and dacmm 0.676 to 0.775 mV at slow (sigma 0.024)
+   and 0.685 to 0.832 mV at fast (sigma 0.040), one seed of 40 outside (fast sample 11 at
+   0.8315 mV), with a carry error of 0.219 mV at most. On the same seeds every slow step rose by 1.4% and
+   every fast one by 0.4% against revision 924a92c.
 
-Over both corners the highest seed of attempt 1 sits 27% above the lowest, against 22% from the
-bottom of the row to its top, so no centring fits them. With the slow and fast means 7% apart,
-the spread at each corner must come down to about 3.5% (σ) before the row can hold. That needs both halves of idac's spread
-narrowed: the diode units (16 a side, 36 more units) and the copies on po (a 1 µm diode and
-copies). Neither is done, and the row stands in ``signoff/pending``.
+The 1 µm pg mirror of the one-level attempts narrowed idac too, because the relay feeds po. With
+it alone (worktree run of revision 924a92c) dacmm gave 0.667 to 0.765 mV at slow (sigma 0.023)
+and 0.686 to 0.828 mV at fast (sigma 0.039), two seeds outside, and a carry error of 0.214 mV
+at most.
+
+A further tilt could bring the last seed in on these 20 seeds by a fraction of a percent, but it
+would fit the fixed seeds rather than narrow the spread, so it was not made. With the slow and
+fast means 5% apart, the spread at each corner must come down to about 3.5% (σ) before the row
+holds with some margin. That needs both halves of idac's spread narrowed: the diode units (16 a
+side, 36 more units) and the copies on po (a 1 µm diode and copies of its own). Neither is done,
+and the row stands in ``signoff/pending``.
