@@ -22,34 +22,39 @@ Block benches
 -------------
 
 ``signoff sim corners/crossings.toml bias dac c2c ac --corner ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
---samples 0`` (the first half of ``make crossings``), on revision 9dded0a, with the extracted
+--samples 0`` (the first half of ``make crossings``), on revision d366d33, with the extracted
 core in ac and the schematic of every other block. The rows are the configuration's own, at
 their own limits.
 
 =========================  ==========  ==========  ==========  ==========  ==========  ==========
 Figure (row, limit)        ss_hot      ff_cold     ff_hot_low  tt_wcs      tt_bcs      result
 =========================  ==========  ==========  ==========  ==========  ==========  ==========
-bias settling, ns (50)     35.7        23.6        26.9        31.1        26.7        met
-idet R_L (T0/T)^2, mV      72.5        75.8        75.5        73.8        74.2        met
+bias settling, ns (50)     47.8        34.9        37.7        42.2        38.3        met
+idet R_L (T0/T)^2, mV      73.7        75.7        75.9        74.2        74.8        met
 (70.1 to 77.5)
-bias in power-down, nA     17.0        10.8        22.9        13.2        13.2        met
+bias in power-down, nA     17.0        10.8        22.8        13.2        13.2        met
 (100)
-DAC mean step, mV          0.708       0.751       0.741       0.735       0.744       met
+DAC mean step, mV          0.715       0.762       0.746       0.744       0.754       met
 (0.675 to 0.825)
-DAC carry error, mV (0.3)  0.124       0.004       0.028       0.014       0.020       met
-c2c edge mismatch, ps      8.9         5.7         4.9         3.8         1.1         met
+DAC carry error, mV (0.3)  0.128       0.004       0.028       0.014       0.021       met
+c2c edge mismatch, ps      8.9         5.7         4.9         3.9         1.0         met
 (20)
 c2c thin oxide, V (1.32)   1.221       1.319       1.187       1.258       1.259       met
 c2c decision delay, ns     4.28        2.81        2.88        3.98        2.97        met
 (6)
 c2c decision errors (0)    0           0           0           0           0           met
-base over EMF (0.8)        0.844       1.011       1.001       no value    0.935       see below
-detector time constant,    32.3        25.6        23.4        no value    26.3        see below
+base over EMF (0.8)        0.844       1.011       no value    no value    0.935       see below
+detector time constant,    32.1        25.6        no value    no value    26.2        see below
 ps (35)
-limiter gain               124         186         157         no value    144         printed
+limiter gain               128         187         no value    no value    147         printed
 =========================  ==========  ==========  ==========  ==========  ==========  ==========
 
-What failed: the ac bench found no operating point at tt_wcs. Gmin stepping, source stepping
+The larger pg mirror of revision d366d33 (see the bias block, Mismatch) slowed the bias block's
+settling at ss_hot from 35.7 ns (revision 9dded0a) to 47.8 ns, the closest figure to its limit
+at any crossing. The ac bench, which no longer carries the nodeset described below, found no
+operating point at ff_hot_low and tt_wcs.
+
+What failed: the ac bench found no operating point at tt_wcs and ff_hot_low. Gmin stepping, source stepping
 and the transient operating point all stalled, with the extracted core's self-heating units
 reporting a runaway on the way. At revision 9dded0a the bench seeded its block nets with the
 schematic's operating point at slow (a nodeset); the next revision dropped it, because the same
@@ -79,28 +84,31 @@ Link with a residual offset
 ``signoff sim corners/crossings.toml linkres --corner ss_hot,ff_cold --at gbps=2.5 --at vin_mv=30
 --at residual_mv=1.5,-1.5`` (the second half of ``make crossings``):
 
-(revision 9dded0a, extracted core):
+(revision d366d33, extracted core):
 
 ==========  ========  ==========  ==========  ==========  ==========  ===========================
 Crossing    Residual  Bit errors  Jitter, ps  One level   t           Result
 ==========  ========  ==========  ==========  ==========  ==========  ===========================
-ff_cold     +1.5 mV   0           25.7        8.11 mV     0.370       t under 0.38
-ff_cold     -1.5 mV   0           104.1       8.11 mV     0.370       jitter over 100 ps
-ss_hot      +1.5 mV   no value    no value                            stopped at 24.7 ns
-ss_hot      -1.5 mV   no value    no value                            stopped at 24.7 ns
+ff_cold     +1.5 mV   0           27.3        8.09 mV     0.371       t under 0.38
+ff_cold     -1.5 mV   0           99.2        8.09 mV     0.371       t under 0.38
+ss_hot      +1.5 mV   33          1221        4.97 mV     0.604       bit errors, jitter
+ss_hot      -1.5 mV   0           140.1       4.97 mV     0.604       jitter over 100 ps
 ==========  ========  ==========  ==========  ==========  ==========  ===========================
 
 What failed:
 
-- At ss_hot both runs stopped at 24.7 ns, during wake, with 'timestep too small' in the bias
-  block's V_BE cell (xq_vbe1). The bias bench at ss_hot settles in 35.7 ns, so the block starts
-  alone; with the whole receiver on it the transient does not get through. Whether the wake
-  itself fails there or only the solver is not settled (pending ``crossing_link_ss_hot``).
+- At ss_hot the '1' level is 4.97 mV, so the 3 mV step already sits at 0.60 of it, and +1.5 mV of
+  residual puts the threshold at 0.91: 33 of 127 bits are lost and the edges that remain move by
+  1.2 ns. With -1.5 mV jitter is 140 ps. These are the locked corners' residual misses
+  (jitter_residual and bit_errors_residual at slow), made worse by the lower level when hot
+  (pending ``crossing_link_ss_hot``). At revision 9dded0a both runs had stopped at 24.7 ns in the
+  wake with 'timestep too small' in the bias block's V_BE cell. With the larger pg mirror of
+  revision d366d33 the wake runs through, with ready at 143.4 ns.
 - At ff_cold the PTAT-squared detector current is lowest, but fast transistors and passives give
-  the highest base ratio (1.030) and R_L at its lowest, and the '1' level comes out at 8.11 mV,
-  so t = 0.370, under the one_level row's 0.38 (pending ``crossing_one_level_ff_cold``). With
-  -1.5 mV the threshold sits at 0.18 of it and jitter is 104 ps, as at the locked corners' residual
-  rows.
-- The ac bench's operating point at tt_wcs (above) (pending ``crossing_ac_operating_point``).
+  the highest base ratio (1.030) and R_L at its lowest, and the '1' level comes out at 8.09 mV,
+  so t = 0.371, under the one_level row's 0.38 (pending ``crossing_one_level_ff_cold``). With
+  -1.5 mV jitter is 99.2 ps, just inside the residual row's 100 ps (104.1 ps at revision 9dded0a).
+- The ac bench's operating point at tt_wcs and ff_hot_low (above) (pending
+  ``crossing_ac_operating_point``).
 
 Every other row held at every crossing.

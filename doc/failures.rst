@@ -360,36 +360,57 @@ crossed corners.
 
 CPU time (link_cpu, offset_cpu, ci_cpu; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, a link
-run 9.3 CPU-minutes against 6 and an offset sample about 1.5 against 1. The clean-clone run of
-revision 8f65122 on an idle machine took 204 CPU-minutes, 8.1 to 9.1 a link run and about 1.9 an
-offset sample (trtol 5 by then). The link's cost is per time point: about
-40,000 points in the 51 ns of carrier, and each Newton iteration evaluates about 210 PSP MOS
-(about 12 us each), 220 VBIC npn (about 6.6 us; 5.3 with selft=0) and 8 rppd. What was tried,
-each on a link run:
+The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, and the
+clean-clone run of revision 08191e2 204.6 on an idle one, with a link run at 7.2 to 9.8 CPU-minutes
+against 6 and an offset sample at about 1.8 against 1. The README (CPU time) has the clean-clone run after the changes below.
 
-1. Trapezoidal steps in place of gear: about half the points for the same '1' level.
-2. trtol 20 (xtrtol) with abstol 100 pA: 7% fewer iterations, the '1' level within 0.05%;
-   ``make link-halfstep`` checks the step (below).
-3. selft=0 on every unit whose dissipation makes no difference (the detector's, the reference's,
-   the cascodes', the neutralising units' and the bias block's); the extracted core loses it,
-   since the layout carries no selft.
-4. KLU with a start from zero and the supplies ramping (uic), which avoids the operating point
-   where KLU once failed: 557.8 against 557.3 CPU-seconds at tt, no gain (extracted decks of
-   revision 9dded0a, outside the project).
+The link's cost is per time point. In a hand run of the tt deck of revision 59a3413 (extracted
+core) the wake and calibration to 210 ns took 25 of 496 CPU-s, and the 51 ns of carrier took
+18,374 of the 19,538 accepted points and most of the 6,919 rejected ones, about seven accepted
+points a carrier period. Each Newton iteration costs about 6.4 ms, for about 210 PSP MOS (about
+12 us each), 220 VBIC npn (about 6.6 us) and the extracted capacitors, at about three iterations a
+point. What was tried on the link, in three rounds:
 
-For the offset sample: its 603 noise samples hold 2563 of the 4491 time points at slow (105
-against 58 CPU-s with the noise off, seed 1, extracted, hand runs), because ngspice shortens the
-step after every breakpoint of a PWL source. An XSPICE filesource that reads the same samples
-from a file written by the control section has no breakpoints and took the sample to 70 CPU-s,
-but the solver then stepped over the samples: over a search window the detector output's mean
-moved 0.01 mV from the noiseless run, against 0.13 mV with the PWL source, so the noise was not
-resolved. Not taken.
+1. First round (revision 9dded0a): trapezoidal steps in place of gear (about half the points for
+   the same '1' level), trtol 20 with abstol 100 pA (7% fewer iterations, the '1' level within
+   0.05%, checked by ``make link-halfstep``), selft=0 where dissipation makes no difference, and
+   KLU with a start from zero (557.8 against 557.3 CPU-s, no gain).
+2. Second round, the Newton tolerance: reltol 1e-3 with trtol 2 keeps the truncation error of
+   reltol 1e-4 with trtol 20 and loosens only the Newton test. It took 76,016 iterations against
+   77,662 and the same time, because the solver already converges in about three iterations a
+   point.
+3. Third round, the step: trtol 30 and 40 took 23% and 25% off the run but moved the '1' level by
+   -2.9% and -3.4% and the jitter at tt from 7.1 to 9.1 and 12.0 ps, against +1.1% and -0.06 ps
+   at half the step. Gear of order 3 and 5 had not finished after 12 minutes where trapezoidal
+   steps took 9.5 (wall time, same load). chgtol 1e-13 cut the carrier's points by about 37%, which
+   shows that the small charges hold the step, but moved the detector output's envelope by up to
+   0.29 mV of its 6.4 mV '1' level; chgtol 1e-12 lost the carrier altogether. None was taken.
 
-For the whole run: the DAC's 40 mismatch seeds move from the 64-code walk to a five-code bench
-(dacmm), about a third of the time, and the noise bench no longer stalls for 16 minutes in its
-operating point at fast. The 38 tied-off edge units of the drawn core cost each run their
-device evaluations; they are kept, because they are the array's matching ring.
+The link runs (six) and the residual runs (four) therefore cost about 84 CPU-minutes, and the
+offset bench's 42 samples at least 40 more, before any other bench.
+
+The offset sample was dominated by its 603 noise samples: a PWL source put a breakpoint at each
+of them, and ngspice restarts its step at every breakpoint, so the noise held two thirds of the
+run's time points. An XSPICE filesource with the same samples sets no breakpoints. In a first try
+it seemed to step over the samples, judged by the mean of the detector output over a search
+window, which was the wrong measure, since noise has no mean. Played against the PWL source with
+one set of samples at fast (hand runs of the seed-1 deck, extracted core), it gives the same
+detector output noise through a 3 ns low-pass to 5% (gain 0.99) over the first search cycle, and
+the sample takes 70 CPU-s against 110. Taken. A two-pole filter on the noise took another 20% off
+but changed the filtered noise by 25%, and was not taken. Ending the run with trtol 20 over the
+0.5 ns burst (stop and resume) halved the burst's points but saved only 1 CPU-s.
+
+Other benches: dacmm reads its five codes at points and lets the step grow to 1 ns (9.2 to 5.6
+CPU-s a seed, the step within 0.00001 mV and the carry error within 0.001 mV); bias lets the step
+grow to 0.5 ns and interpolates its settling crossings (57 to 10 CPU-s at fast, settling 25.95
+against 26.03 ns read from 50 ps samples); the logic-cells test lets the step grow to 1 ns (116
+to 79 CPU-s). Not taken: a 10 ps step limit in the c2c bench (96 to 26 CPU-s at fast) read the
+thin-oxide peak 5.7 mV low and 5 ps still 2.3 mV low, with the row at 1.32 V and the figure at
+1.308 V; reading the dac bench's 64 codes at points moved its printed node capacitance from 20.0
+to 24.7 fF; trapezoidal steps in the startup bench took 15% off at fast with the figures within
+0.1 ns, and were not carried to the other corners, where the bench's gear steps were chosen for
+the wake. The 38 tied-off edge units of the drawn core cost every run their evaluations and stay,
+because they are the array's matching ring.
 
 Link at half the step
 ~~~~~~~~~~~~~~~~~~~~~
