@@ -96,14 +96,14 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 * step policy
 * ngspice cuts trtol to 1 for the logic's A devices, and xtrtol sets it. At slow, trtol 3, 7 and
 * 10 gave the same residual within 0.002 mV and one level within 0.3%, and 15 moved the residual
-* by 0.015 mV. With 10, a step of 380 ps through the comparator's crossing on a trip ramp sent a
-* Newton iterate to a NaN in the HBT temperature limiter and stopped one slow and one fast seed.
-* With the extracted core, 7 stopped three fast seeds the same way in stage 3, where the code-32
-* override switches and where the last ramp ends; 5 runs them (seeds 2 and 14 at fast, residual
-* within 0.001 mV of gear's) at about 15% more time, and the last ramp now ends gently too. rshunt keeps the solver from stalling at wake. KLU is safe here because
-* the run starts from zero and has no operating point, which is where it failed on the whole
-* receiver.
-.option method=trap reltol=1e-4 rshunt=1e12 xtrtol=5 klu
+* by 0.015 mV. Too long a step into a sharp event sends a Newton iterate to a NaN in the HBT
+* temperature limiter and stops the run: with 10 on a trip ramp, with 7 (extracted core) where
+* the code-32 override switches and where the last ramp ends, and with 5, once the noise no
+* longer broke the step every 100 ps, in stage 3 as it followed a DAC step of the search (fast
+* seed 3, where 4, 3 and gear all ran to the same residual within 0.001 mV). rshunt keeps the
+* solver from stalling at wake. KLU is safe here because the run starts from zero and has no
+* operating point, which is where it failed on the whole receiver.
+.option method=trap reltol=1e-4 rshunt=1e12 xtrtol=3 klu
 .save v(data) v(ready) v(run) v(search) v(detp) v(detn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
