@@ -215,33 +215,31 @@ the mean of the detector output 0.35 to 0.5 ns into a 30 mV burst at 50 GHz, and
 1% under the level that the burst settles to after a few ns, which is close enough for the
 offset_one_level row and costs a tenth of the time.
 
-Over 20 seeds at slow and 20 at fast (offset bench, schematic with mismatch, every seed with the
-decision noise in):
+Over 20 seeds at slow and 20 at fast (offset bench, extracted core with the schematic's
+mismatch in every other block, every seed with the decision noise in, clean-clone run of
+revision 07eca84):
 
 ==========================================  ===============  ===============
-Figure (offset bench, 20 seeds, schematic)  slow             fast
+Figure (offset bench, 20 seeds)             slow             fast
 ==========================================  ===============  ===============
-Residual offset, worst magnitude (mV)       0.858 (seed 19)  0.520 (seed 10)
-Residual offset, mean and sigma (mV)        0.351, 0.313     -0.038, 0.248
-Untrimmed offset, worst magnitude (mV)      6.27 (seed 15)   9.70 (seed 15)
-Untrimmed offset, sigma (mV)                2.59             4.01
-One level (mV)                              5.57 to 7.14     5.29 to 6.99
+Residual offset, worst magnitude (mV)       0.657 (seed 16)  0.877 (seed 11)
+Residual offset, mean and sigma (mV)        -0.135, 0.329    0.007, 0.327
+Untrimmed offset, worst magnitude (mV)      8.34 (seed 4)    15.21 (seed 4)
+Untrimmed offset, sigma (mV)                3.72             6.41
+One level (mV)                              5.04 to 6.73     6.71 to 9.27
 Enable to ready (ns)                        153.5            153.4
 Noise on from run to the last decision      20 of 20         20 of 20
 ==========================================  ===============  ===============
 
-The residual row (1.5 mV) holds at both corners with the noise in. The mean residual at slow is
-+0.35 mV because the DAC step is about 0.83 mV there instead of 0.75 mV, so the 4-step
-threshold lands 0.33 mV high. At slow with no mismatch the residual is 0.29 mV.
+The residual row (1.5 mV) holds at both corners with the noise in. The one-level row misses at
+fast (five seeds over 7.9 mV), as the design failures describe.
 
-One sample takes 87.7 CPU-s at slow (GNU time on the deck of seed 1, with other work on
-the machine), against 437 CPU-s for the first cut's bench, and the 1 CPU-min aim is not met. About
-4300 time points cost about 19 ms each, at 3.6 Newton iterations a point. The noise samples take
-about 2400 of the points, because ngspice restarts the step at each breakpoint of the PWL source
-and needs about four points a sample, and the 0.5 ns burst takes about 600. Device evaluation is
-85% of the time, and the DAC's 66 separate unit sinks are the largest group of MOS devices in the
-receiver. With each switched group of units held as one device with m, a test copy ran the wake
-and search 25% faster.
+In the clean-clone run of revision 07eca84 a sample took 1.1 to 2.1 CPU-minutes, 1.47 on average,
+against the 1 CPU-minute aim (pending ``offset_cpu``). The 0.5 ns burst at 50 GHz takes about a
+fifth of the time points, and the search with its noise about two fifths. Device evaluation is
+most of the time, and the DAC's 66 separate unit sinks are the largest group of MOS devices in
+the receiver. With each switched group of units held as one device with m, a test copy ran the
+wake and search 25% faster, but the units' own mismatch would then no longer be drawn apart.
 
 Planted offsets
 ---------------

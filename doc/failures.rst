@@ -196,8 +196,8 @@ bench gives the '1' levels in doc/layout.rst.
 Corners, residual offset and the extracted core
 -----------------------------------------------
 
-Residual offset and skew (bit_errors_residual, jitter_residual; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Residual offset and skew (jitter_residual open; bit_errors_residual met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the threshold 1.5 mV off the calibrated one, the '1' level at slow (about 5.9 mV) is crossed
 at 0.25 or 0.76 of its height, and the edge that meets the envelope near its flat end comes late by
 the detector's time constant times the log of the ratio. The limiter then passes an '1' or a '0'
@@ -219,9 +219,12 @@ grows for the smaller swing. Three attempts, each measured at slow with 30 mV:
    swing moves the c2c's input common mode by 50 mV, away from where its thin-oxide and edge
    rows were closed.
 
-The rows stay in ``signoff/pending`` with the figures of the extracted run in the README. What
-is left is the c2c's dependence of delay on swing and the detector's own skew, which only a
-shorter detector time constant (a smaller R_L with more current, or a zero in stage 1) reduces.
+In the clean-clone run of revision 07eca84 (extracted core, with the larger pg mirror and the
+c2c's pass-gate clamp) no bit is lost at slow or fast with either residual, so
+bit_errors_residual holds, and jitter is 284.4 and 118.5 ps at slow with +1.5 and -1.5 mV and
+33.6 and 116.4 ps at fast. jitter_residual stays in ``signoff/pending``. What is left is the
+c2c's dependence of delay on swing and the detector's own skew, which only a shorter detector
+time constant (a smaller R_L with more current, or a zero in stage 1) reduces.
 
 Detector time constant at slow on the extracted core (detector_pole; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -237,6 +240,9 @@ load node, which leaves two poles: R_L with the load node's own capacitance, and
    step at slow 0.703 mV and the carry error 0.045 mV (dac bench, schematic). 1 um switches gave
    34.37 ps, but the sinks left saturation at slow: a mean step of 0.675 mV and a carry error of
    0.187 mV, so 2 um was kept.
+
+The clean-clone run of revision 07eca84 gives 35.19 ps at slow (28.8 and 23.3 ps at tt and fast),
+and the row stays in ``signoff/pending``.
 
 Square law 0.06% outside its bar at 2 mV (square_law_typical; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,7 +368,7 @@ CPU time (link_cpu, offset_cpu, ci_cpu; open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, and the
 clean-clone run of revision 08191e2 204.6 on an idle one, with a link run at 7.2 to 9.8 CPU-minutes
-against 6 and an offset sample at about 1.8 against 1. The README (CPU time) has the clean-clone run after the changes below.
+against 6 and an offset sample at about 1.8 against 1. The clean-clone run of revision 07eca84, with the changes below, took 174.7 CPU-minutes (README, CPU time), a link run 6.7 to 8.8 and an offset sample 1.1 to 2.1 (1.47 on average).
 
 The link's cost is per time point. In a hand run of the tt deck of revision 59a3413 (extracted
 core) the wake and calibration to 210 ns took 25 of 496 CPU-s, and the 51 ns of carrier took
@@ -396,7 +402,10 @@ it seemed to step over the samples, judged by the mean of the detector output ov
 window, which was the wrong measure, since noise has no mean. Played against the PWL source with
 one set of samples at fast (hand runs of the seed-1 deck, extracted core), it gives the same
 detector output noise through a 3 ns low-pass to 5% (gain 0.99) over the first search cycle, and
-the sample takes 70 CPU-s against 110. Taken. A two-pole filter on the noise took another 20% off
+the sample takes 70 CPU-s against 110. Taken. Without a breakpoint every 100 ps the steps grow
+longer in the search, and at trtol 5 one fast seed of the clean-clone run of revision 03ecafd
+stopped in stage 3 as it followed a DAC step. The bench now runs at trtol 3, which costs about
+25% of that gain (88 CPU-s a sample on average over the 40 seeds). A two-pole filter on the noise took another 20% off
 but changed the filtered noise by 25%, and was not taken. Ending the run with trtol 20 over the
 0.5 ns burst (stop and resume) halved the burst's points but saved only 1 CPU-s.
 

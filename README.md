@@ -21,27 +21,23 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one full run of `make test` in a clean
-clone of revision 9dded0a (2026-12-21), with the core extracted from its layout (capacitance
-only) in every bench, link included, and every other block from its schematic with estimated
-wire loads. The revisions after it changed benches and scripts, not the circuits: the DAC's
-mismatch seeds moved to a five-code bench, the noise bench's script finds the extracted loads,
-ac and noise lost their nodeset, the offset bench takes its noise from the extracted noise bench
-(1166, 1030 and 1397 nA in place of 1244, 1136 and 1403) with trtol 5 and a gentler end to its
-last trip ramp, and the startup bench steps at up to 500 ps. The pending list and the documents
-follow that run. Worst means the worst over the corners or seeds that the row names; slow is ss,
-wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V, 85 C.
+Unless a row says otherwise, every figure comes from one clean-clone run of `.ci/run` (which runs
+`make test`) on revision 07eca84 (2026-12-21), with the core extracted from its layout
+(capacitance only) in every bench, link included, and every other block from its schematic with
+estimated wire loads. The pending list and the documents follow that run. Worst means the worst
+over the corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast is ff,
+bcs, 1.58 V, 85 C.
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
 | Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors, function_typical) | 0 | tt, slow, fast | 0 at each | met |
-| Enable to ready (ready) | 200 ns | tt, slow, fast | 133.4 ns worst | met |
-| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.1, 45.7, 31.9 ps | met |
-| Active power, both supplies (active_power) | 20 mW | tt | 5.06 mW | met |
-| Power-down current, both supplies (sleep_current) | 2 uA | fast | 1.99 uA (vcc 1.10, vddl 0.89) | met, 0.7% margin |
-| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.65 mV slow, 0.75 mV fast; 3 fast seeds stopped | see below |
-| Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.5 mV slow, 15.6 mV fast | printed |
-| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | met at each | met |
+| Enable to ready (ready) | 200 ns | tt, slow, fast | 143.4 ns worst | met |
+| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.8, 46.3, 31.0 ps | met |
+| Active power, both supplies (active_power) | 20 mW | tt | 5.09 mW | met |
+| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.915 uA (vcc 0.024, vddl 0.891) | met |
+| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.66 mV slow, 0.88 mV fast | met |
+| Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.3 mV slow, 15.2 mV fast | printed |
+| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 40.1, 45.3, 36.7 ns | met |
 | Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | met |
 | Model against transistors (model_gain) | 1 dB | | not built | pending |
 | Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 | met |
@@ -52,54 +48,55 @@ The project's own rows, from the design reviews and the block budgets:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| Jitter and bit errors with the threshold 1.5 mV off (jitter_residual, bit_errors_residual) | 100 ps, 0 | slow: 369.7 ps and 1 bit at +1.5, 138.5 ps at -1.5; fast: 32.1 ps at +1.5, 117.2 ps at -1.5 | linkres, extracted | missed, pending |
-| Detector time constant (detector_pole) | 35 ps | 28.9 tt, 35.5 slow, 23.2 fast | ac, extracted | missed at slow, pending |
+| Bit errors with the threshold 1.5 mV off (bit_errors_residual) | 0 | 0 at slow and fast, +1.5 and -1.5 mV | linkres, extracted | met |
+| Jitter with the threshold 1.5 mV off (jitter_residual) | 100 ps | slow: 284.4 ps at +1.5, 118.5 ps at -1.5; fast: 33.6 ps at +1.5, 116.4 ps at -1.5 | linkres, extracted | missed, pending |
+| Detector time constant (detector_pole) | 35 ps | 28.8 tt, 35.2 slow, 23.3 fast | ac, extracted | missed at slow, pending |
 | Base amplitude over EMF, 47.5 to 52.5 GHz (base_amplitude) | at least 0.8 | 0.926 tt, 0.852 slow, 1.004 fast | ac, extracted | met |
-| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.470 tt, 0.555 slow, 0.397 fast | link, extracted | met |
-| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 4.80 to 6.95 mV slow, 6.74 to 9.69 mV fast | offset, extracted | missed at fast, pending |
-| Core '1' level behind the input network (core_one_level) | 4.8 to 7.9 mV | see doc/layout.rst | core, naktu_core.toml | met |
-| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.526 V worst | link, extracted | met |
-| DAC mean step (dac_step), carry error (dac_carry_error) | 0.675 to 0.825 mV, 0.3 mV | met at three corners | dac, schematic | met |
-| DAC step and carry over 20 seeds at slow and fast (dac_step_mismatch, dac_carry_error_mismatch) | as above | step 0.647 to 0.840 mV, 4 of 40 outside; carry 0.208 mV worst | dacmm, schematic, this revision (signoff sim) | step missed, pending |
-| Detector reference over temperature (idet_scale) | 70.1 to 77.5 mV | met at three corners | bias, schematic | met |
-| c2c edge mismatch, thin oxide, decision (c2c_*) | 20 ps, 1.32 V, 0 errors, 6 ns | met at three corners | c2c, schematic | met |
-| Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.996 tt, 0.995 slow | noise, extracted | script fixed after the run |
-| Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.437 and 0.397 mV, landed -0.023 and +0.018 mV from the boundary | offset, extracted | met |
+| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.467 tt, 0.545 slow, 0.399 fast | link, extracted | met |
+| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 5.04 to 6.73 mV slow, 6.71 to 9.27 mV fast, 5 of 40 outside | offset, extracted | missed at fast, pending |
+| Core '1' level behind the input network (core_one_level) | 4.8 to 7.9 mV | 6.23 tt, 5.36 slow, 7.11 fast | core, naktu_core.toml | met |
+| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.562 V worst | link, extracted | met |
+| DAC mean step (dac_step), carry error (dac_carry_error) | 0.675 to 0.825 mV, 0.3 mV | step 0.749 tt, 0.719 slow, 0.758 fast; carry 0.050 mV worst | dac, schematic | met |
+| DAC step and carry over 20 seeds at slow and fast (dac_step_mismatch, dac_carry_error_mismatch) | as above | step 0.676 to 0.775 mV slow, 0.685 to 0.832 mV fast, 1 of 40 outside; carry 0.218 mV worst | dacmm, schematic | step missed, pending |
+| Detector reference over temperature (idet_scale) | 70.1 to 77.5 mV | 74.5 tt, 74.3 slow, 76.2 fast | bias, schematic | met |
+| Bias block settling (bias_settle) | 50 ns | 40.3 tt, 45.3 slow, 36.8 fast | bias, schematic | met |
+| c2c edge mismatch, thin oxide, decision delay (c2c_*) | 20 ps, 1.32 V, 6 ns | 16.6 ps, 1.308 V, 4.45 ns worst; no decision errors | c2c, schematic | met |
+| Thin oxide at wake, en toggling and iref late (lv_oxide) | 1.32 V | 1.263 V worst | startup, extracted | met |
+| Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.995 tt, 0.995 slow, 0.996 fast | noise, extracted | met |
+| Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.401 and 0.359 mV, landed -0.021 and +0.021 mV from the boundary | offset, extracted | met |
 
 The square-law pytest (`tests/test_square_law.py`) finds the detector 10.06% under
-R_L I_0 V_in^2 / (8 V_T^2) at 2 mV and 9.48% at 20 mV at tt, against its 10%. It stays in as a
-listed miss (pending `square_law_typical`).
+R_L I_0 V_in^2 / (8 V_T^2) at 2 mV at tt, against its 10%. It stays in as a listed miss (pending
+`square_law_typical`).
 
-Three offset seeds at fast (2, 3 and 14) stopped with 'timestep too small' in stage 3, where
-the bench switches the DAC to code 32 or ends its last trip ramp. The two that reached the
-calibrated trip gave 0.017 and 0.039 mV of residual. With trtol 5 and the last ramp returning
-over 3 ns, `signoff sim signoff/naktu.toml offset --corner slow,fast --samples 20` on this
-revision ran all 40 seeds: residual 0.748 mV worst, one level 4.82 to 9.70 mV (8 seeds outside
-4.8 to 7.9 mV), noise window right in each. See the design failures.
+The crossed corners of process and temperature are in doc/corners.rst (`make crossings`,
+revision d366d33): every block row held, and the ac bench's operating point at two crossings,
+the link with a residual at ss_hot and t at ff_cold failed.
 
 ### CPU time
 
-A clean-clone `.ci/run` of revision 08191e2 with an empty HOME took 204.6 CPU-minutes
-(GNU time, 12217 s user plus 57 s system; 32.8 minutes on 8 cores, the machine otherwise
-idle) against the aim of 150, and passed (SIGNOFF OPEN for the receiver, every miss on the
-pending list; SIGNOFF PASS for the drawn core). Each ngspice run is single-threaded, and the
-table sums each run's wall time in that run, which on the idle machine stands for its CPU time.
+The clean-clone `.ci/run` of revision 07eca84 with an empty HOME took 174.7 CPU-minutes (GNU
+time, 10433 s user plus 48 s system; 28.2 minutes on 8 cores) against the aim of 150, and passed
+(SIGNOFF OPEN for the receiver, every miss on the pending list; SIGNOFF PASS for the drawn core).
+Each ngspice run is single-threaded, and the table sums each run's wall time in that run, which
+stands for its CPU time.
 
 | Part | Runs | CPU minutes | Note |
 |---|---|---|---|
-| pytest | 103 tests | 4.8 | the sizing tables, the square law and the benches' own tests |
-| link | 6 | 46.3 | 2.5 and 3.2 Gb/s at three corners, 7.2 to 8.1 minutes a run |
-| linkres | 4 | 38.2 | slow and fast at +1.5 and -1.5 mV |
-| offset | 42 | 76.8 | 20 seeds at slow and fast, two planted cases at tt; about 1.8 a seed |
-| startup | 3 | 8.1 | |
-| dacmm | 40 | 7.9 | 20 seeds at slow and fast |
-| c2c | 3 | 6.8 | |
-| bias, sleep, dac, noise, ac | 3, 1, 3, 3, 3 | 3.3, 3.1, 2.6, 1.2, 0.7 | |
-| naktu_core.toml | | about 1 | DRC, LVS, extraction and the core bench at three corners |
+| pytest | 103 tests | 4.1 | the sizing tables, the square law and the benches' own tests |
+| link | 6 | 45.9 | 2.5 and 3.2 Gb/s at three corners, 6.7 to 8.7 minutes a run |
+| linkres | 4 | 33.9 | slow and fast at +1.5 and -1.5 mV, 7.9 to 8.8 minutes a run |
+| offset | 42 | 61.9 | 20 seeds at slow and fast, two planted cases at tt; 1.1 to 2.1 a seed |
+| startup | 3 | 7.5 | |
+| c2c | 3 | 5.2 | 2 ps steps, for the thin-oxide peak |
+| dacmm | 40 | 5.0 | 20 seeds at slow and fast |
+| dac, sleep, noise, ac, bias | 3, 1, 3, 3, 3 | 2.3, 1.7, 1.0, 0.7, 0.5 | |
+| planted faults, naktu_core.toml | | about 1.5 | the faults' reruns; DRC, LVS, extraction and the core bench |
 
-A link run is 7.2 to 9.8 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
-offset sample about 1.8 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has what
-was tried.
+A link run is 6.7 to 8.8 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
+offset sample 1.1 to 2.1 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has the
+three rounds of attempts: the ten link runs are held by the carrier's time points, about seven a
+carrier period, and with the 42 offset samples they alone take about 140 CPU-minutes.
 
 Figures not yet met, and every part of the specification not built yet, stand in
 `signoff/pending`, which CI prints at the end of every run. doc/failures.rst holds the attempts
