@@ -407,7 +407,10 @@ longer in the search, and at trtol 5 one fast seed of the clean-clone run of rev
 stopped in stage 3 as it followed a DAC step. The bench now runs at trtol 3, which costs about
 25% of that gain (88 CPU-s a sample on average over the 40 seeds). A two-pole filter on the noise took another 20% off
 but changed the filtered noise by 25%, and was not taken. Ending the run with trtol 20 over the
-0.5 ns burst (stop and resume) halved the burst's points but saved only 1 CPU-s.
+0.5 ns burst (stop and resume) halved the burst's points but saved only 1 CPU-s. trtol 20 or 10
+from the start to the end of the search, and 5 after it, took the sample to 57 or 62 CPU-s, but
+the noise through the 3 ns low-pass came out with a gain of 0.60 or 0.91 against the PWL run, so
+the search needs the short steps; trtol 20 over the wake alone saved 4%. Neither was taken.
 
 Other benches: dacmm reads its five codes at points and lets the step grow to 1 ns (9.2 to 5.6
 CPU-s a seed, the step within 0.00001 mV and the carry error within 0.001 mV); bias lets the step
