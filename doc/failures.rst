@@ -322,6 +322,13 @@ noise, and the clean-clone run of revision 8f65122 stopped fast seeds 4 and 7 at
 the last ramp returned from -80 uA to zero in 1 ns, ten times its own rate. Fix: that return takes
 3 ns; both seeds then run (0.091 and 0.267 mV of residual), and trtol stays at 5.
 
+Once the decision noise came from a filesource, with no breakpoint every 100 ps, the clean-clone
+run of revision 03ecafd stopped fast seed 3 at 83.7 ns with 'timestep too small' in a stage-3
+unit, as the chain followed the first DAC step of the search after a long quiet step. Fix: trtol
+3. Seed 3 then ran at trtol 4, at 3 and with gear to the same residual within 0.001 mV (hand
+runs), all 40 seeds ran at 3 (``signoff sim`` at slow and fast), and so did the clean-clone run
+of revision 07eca84.
+
 Power-down current with a 0.7% margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The sleep bench at fast gave 1.99 uA against 2 uA, 1.10 uA of it from vcc, where the first cut
