@@ -67,6 +67,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata link.dat v(env) v(en) v(data) v(ready) i(vvcc) i(vvddl)
 + v(detp) v(detn) v(xafe.o1p) v(xafe.o1n) v(xafe.xlim.o2p) v(xafe.xlim.o2n) v(xafe.o3p) v(xafe.o3n)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * bit timing from the envelope, which opens with seven ones
 meas tran t_first when v(env)=0.5 rise=1
