@@ -13,6 +13,7 @@ all: build
 include rtl/rtl.mk
 include sizing/sizing.mk
 include layout/layout.mk
+include doc/plots/plots.mk
 
 build: cosim logic-netlist envelope layout
 
