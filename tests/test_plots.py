@@ -1,4 +1,5 @@
 import os
+import re
 import struct
 import sys
 
@@ -242,7 +243,8 @@ def project(tmp_path, values=VALUES):
 
 
 def table_rows(text):
-    return [[cell.strip() for cell in block.split("\n     - ")] for block in text.split("\n   * - ")[1:]]
+    return [[cell.strip() for cell in re.split(r"\n     -(?= |$)", block, flags=re.M)]
+            for block in text.split("\n   * - ")[1:]]
 
 
 def test_table_known_answer(tmp_path):
