@@ -57,7 +57,7 @@ Bres 0 detp I = residual_mv*1m*i(Vrlsense)*min(max(v(ready)/vddl, 0), 1)
 .save v(xafe.bp) v(xafe.bn) v(detp) v(detn)
 .save v(xafe.o1p) v(xafe.o1n) v(xafe.xlim.o2p) v(xafe.xlim.o2n) v(xafe.o3p) v(xafe.o3n)
 .save v(xafe.xcore.e1) v(xafe.xlim.e2) v(xafe.xlim.e3)
-.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(bias_ok)
 
 .tran 500p {tstop}
 
@@ -67,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata link.dat v(env) v(en) v(data) v(ready) i(vvcc) i(vvddl)
 + v(detp) v(detn) v(xafe.o1p) v(xafe.o1n) v(xafe.xlim.o2p) v(xafe.xlim.o2n) v(xafe.o3p) v(xafe.o3n)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(bias_ok)
 
 * bit timing from the envelope, which opens with seven ones
 meas tran t_first when v(env)=0.5 rise=1
