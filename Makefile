@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BUILD := build
 
-.PHONY: all build link link-halfstep crossings feed-sweep test pytest signoff pending envelope clean
+.PHONY: all build link link-halfstep crossings feed-sweep test pytest signoff pending envelope link-residual clean
 
 all: build
 
@@ -69,6 +69,11 @@ signoff: build
 	done; \
 	exit $$status
 
+# the model's jitter and bit-error ratio for each offset seed of the last signoff run
+link-residual:
+	@echo "== link with residual offset (model, offset seeds of build/signoff/naktu)"
+	$(PYTHON) model/seeds.py $(BUILD)/signoff/naktu/spec
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -77,6 +82,7 @@ test: build sizing
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory link-residual || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -198,6 +198,7 @@ def figures(model, runs, folder):
         ("detector_load_ohm", model.detector.load_ohm),
         ("detector_zeta", model.detector.zeta),
         ("detector_tau_ps", model.detector.tau * 1e12),
+        ("temp_k", model.detector.temp_k),
     ]
     for k, stage in enumerate(model.limiter.stages, start=1):
         out += [(f"stage{k}_gain", stage.gain), (f"stage{k}_swing_mv", stage.swing * 1e3),
@@ -208,6 +209,8 @@ def figures(model, runs, folder):
     out += [
         ("threshold_step_mv", model.step * 1e3),
         ("noise_zero_mv", model.noise.zero_rms * 1e3),
+        ("base_noise_nv_rthz", math.sqrt(model.noise.base_density) * 1e9),
+        ("mixing_bandwidth_ghz", model.noise.mixing_bandwidth / 1e9),
         ("noise_one_30mv_mv", model.noise.one_rms(model.detector, model.base_peak(emf)) * 1e3),
         ("one_level_30mv_mv", model.one_level(emf) * 1e3),
         ("q_zero_30mv", q_zero),

@@ -226,6 +226,24 @@ class Chain:
         one = self.one_level(emf)
         return threshold / self.noise.zero_rms, (one - threshold) / self.noise.one_rms(self.detector, self.base_peak(emf))
 
+    def base_peak_for(self, level):
+        """Base amplitude that gives a detector level, by bisection."""
+        low, high = 0.0, 0.5
+        if self.detector.level(high) < level:
+            raise ModelError(f"no base amplitude below 0.5 V gives {level * 1e3:.3g} mV")
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.detector.level(middle) < level else (low, middle)
+        return (low + high) / 2
+
+    def level_bit_error_ratio(self, level, residual):
+        """Bit-error ratio for a given one level with the threshold moved by the residual, each
+        level taking the side that hurts it."""
+        sigma_one = self.noise.one_rms(self.detector, self.base_peak_for(level))
+        q_zero = (self.step - abs(residual)) / self.noise.zero_rms
+        q_one = (level - self.step - abs(residual)) / sigma_one
+        return 0.5 * (q_function(q_zero) + q_function(q_one))
+
     def bit_error_ratio(self, emf, residual=0.0, step=None):
         q_zero, q_one = self.q_factors(emf, residual, step)
         return 0.5 * (q_function(q_zero) + q_function(q_one))
@@ -255,17 +273,17 @@ def prbs7(bits=127, seed=0x7F):
     return np.array(out, int)
 
 
-def edge_jitter(chain, emf, residuals, gbps=2.5, dt=0.5e-12, repeats=2):
+def edge_jitter(chain, emf, residuals, gbps=2.5, dt=0.5e-12, repeats=2, level=None):
     """Peak-to-peak spread of the limiter output's zero crossings about the bit grid, for each residual.
 
     The detector output follows the carrier's envelope through its node pole, the threshold is the
     step plus the residual, and each limiter stage is its pole followed by its centred tanh (the
-    search has nulled the chain's own offset)."""
+    search has nulled the chain's own offset). A closed eye gives one bit period."""
     pattern = np.tile(prbs7(), repeats)
     tbit = 1e-9 / gbps
     per_bit = int(round(tbit / dt))
     envelope = np.repeat(pattern, per_bit).astype(float)
-    level = chain.one_level(emf)
+    level = chain.one_level(emf) if level is None else level
     residuals = np.asarray(residuals, float)
     thresholds = chain.step + residuals
     stages = chain.limiter.centred().stages
@@ -285,14 +303,16 @@ def edge_jitter(chain, emf, residuals, gbps=2.5, dt=0.5e-12, repeats=2):
         outputs[index] = signal
     time = np.arange(len(envelope)) * dt
     start = len(prbs7()) * per_bit
+    edges = int(np.count_nonzero(np.diff(pattern[len(prbs7()) - 1:])))
     spreads = []
     for column in range(len(residuals)):
         out = outputs[start:, column]
         t = time[start:]
         crossing = np.nonzero(np.sign(out[1:]) != np.sign(out[:-1]))[0]
-        if len(crossing) < 10:
-            raise ModelError(f"the limiter output crosses zero {len(crossing)} times at residual "
-                             f"{residuals[column] * 1e3:.2f} mV")
+        # A threshold outside the eye leaves the output stuck, which counts as a whole bit period.
+        if len(crossing) < edges / 2:
+            spreads.append(tbit)
+            continue
         at = t[crossing] + dt * out[crossing] / (out[crossing] - out[crossing + 1])
         phase = np.angle(np.mean(np.exp(2j * np.pi * at / tbit))) * tbit / (2 * np.pi)
         offsets = np.mod(at - phase + tbit / 2, tbit) - tbit / 2

@@ -125,6 +125,12 @@ def test_jitter_grows_with_residual_either_way():
     assert centred < plus and centred < minus
 
 
+def test_threshold_outside_the_eye_gives_one_bit_period():
+    model = small_chain()
+    spread = chain.edge_jitter(model, 30e-3, [-model.step - 1e-3], repeats=2)[0]
+    assert spread == pytest.approx(0.4e-9)
+
+
 # missing or garbled input
 
 def test_missing_table_fails(tmp_path):

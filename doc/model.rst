@@ -1,0 +1,88 @@
+Chain model
+===========
+
+The model in ``model/`` describes the receiver from the source EMF to the limiter output with a
+handful of equations, and takes every parameter from block analyses that ngspice runs at the
+same corner. It exists for the figures that a transient of the transistors cannot give: the
+bit-error ratio against input amplitude, the input for a bit-error ratio of 1e-12, and the
+jitter against the residual offset. It is compared with the transistors on one figure, the
+detector-plus-limiter conversion gain at 20 mV.
+
+Equations
+---------
+
+Input network
+  The base amplitude over the EMF is a second-order band-pass,
+  ``|H(f)| = H0 / sqrt(1 + Q^2 (f/f0 - f0/f)^2)``, fitted to an ``.ac`` sweep from 40 to 60 GHz.
+
+Detector
+  Each half of the push-push pair sees half the differential base amplitude ``V_b``. An
+  exponential device driven by ``(V_b/2) cos(wt)`` carries a mean current of ``I_0 I0(x)``, with
+  ``I0`` the modified Bessel function and ``x = V_b / (2 zeta V_T)``. The two halves and the
+  dummy's subtraction give ``V_det = 2 R_L I_0 (I0(x) - 1)``, which is
+  ``R_L I_0 V_b^2 / (8 zeta^2 V_T^2)`` at small input. ``R_L`` is the detector node's impedance
+  at low frequency and ``I_0`` the pair's branch current, both from the operating point. Only
+  ``zeta`` is fitted, to the detector's levels at 6, 12 and 30 mV of a 50 GHz carrier. The
+  node's pole comes from the same ``.ac`` run.
+
+Limiter
+  Each stage is a pole followed by ``y = A tanh(G (x - x0) / A) + y0``. The gain ``G``, swing
+  ``A`` and offsets are fitted to a slow current ramp through the detector node with the carrier
+  off, stage by stage from its own input and output. The ramp runs down, up and down again, so
+  the stage's lag cancels in the fit. The pole of each stage is the -3 dB point of its own
+  ``.ac`` response.
+
+Noise
+  The zero level's noise is the ``.noise`` density at the limiter output, integrated from 1 MHz
+  to 100 GHz and divided by the limiter's low-frequency gain. At the one level the carrier also
+  mixes the bases' noise around 50 GHz (from a second ``.noise`` run at the bases) into the
+  baseband, ``sigma_mix^2 = (dV_det/dV_b)^2 * 2 S_b * B``, where ``B`` is the noise bandwidth of
+  the detector node and limiter together. ngspice has no periodic noise analysis and its devices
+  are silent in a transient, so every noise figure here is an estimate from ``.noise``.
+
+Bit errors
+  The threshold sits at the pin-set step above the calibrated zero, plus any residual offset.
+  With ``Q0 = V_th / sigma_0`` and ``Q1 = (V_1 - V_th) / sigma_1``, the bit-error ratio is
+  ``(Q(Q0) + Q(Q1)) / 2`` for equally likely bits. The step is measured in the same run, as the
+  detector output's change when the trim code moves by four.
+
+Edges
+  A PRBS7 envelope drives the detector node's pole, the threshold is subtracted, and the three
+  stages follow with their poles and centred tanh curves. The spread of the limiter output's zero
+  crossings about the bit grid is the jitter. The c2c is outside the model, so the model's jitter
+  is that of the limiter output.
+
+Benches
+-------
+
+``benches/model_ac.sp`` holds the small-signal analyses (the input network, the detector node and
+each stage's response, and the two ``.noise`` runs) and ``benches/model_tran.sp`` the large-signal
+ones (a carrier staircase of 0, 6, 12, 20 and 30 mV, then the current ramp). Both are plain decks
+of the whole front end (``naktu_afe``), awake and searching at code 32. ``model/bench.py`` joins
+each to the corner's header and cells, with the extracted core, runs them, fits the model and
+prints its figures. It writes its runs' tables into its own folder and reads nothing else.
+
+The model bench (``python3 model/bench.py model``) prints ``gain_error_db``, the magnitude of the
+difference in conversion gain at 20 mV between the model and the transistors of the same run.
+The 20 mV level is never used in a fit. It also prints the fitted parameters, the Q of both
+levels at 30 mV, the bit-error ratio at 30 mV and the jitter with and without a residual, and
+writes ``model_curve.csv``, the bit-error-ratio curve with the transistor points beside it (the
+simulated detector levels at 6, 12, 20 and 30 mV taken through the same noise).
+
+The noise bench (``python3 model/bench.py noise``) runs ``benches/noise.sp`` for the noise
+figures of doc/noise.rst at each corner, and at tt also runs the model for the sensitivity.
+
+Sensitivity
+-----------
+
+The thr pins move the threshold in DAC steps (four by default). We print the smallest input that
+reaches a bit-error ratio of 1e-12 over the eight threshold codes, with the code that gives it,
+and the floor that the zero level alone sets at the default code.
+
+Link with a residual offset
+---------------------------
+
+``model/seeds.py`` takes the residual and one level of each of the 20 offset seeds at slow and
+fast from a signoff run, rebuilds the chain from the model bench's printed parameters at that
+corner, and gives each seed's jitter and bit-error ratio, each level on its unfavourable side of
+the residual. ``make link-residual`` runs it on the last ``make test``.
