@@ -27,17 +27,29 @@ module naktu_cal (
     DONE
   } state_t;
 
-  // Clock gate
-  // en is the first gate on clk, so nothing toggles in power-down. A runt pulse at the en edge can
-  // only reach the synchroniser, because every other flop is still held in reset.
-  logic clock;
-  assign clock = clk & en;
-
-  // en and bias_ok synchronisers
+  // Clocks
+  // A low en parks the synchronisers' clock high, so nothing toggles in power-down. The sequencer's
+  // clock then passes the kit's latch-based gate, opened by the synchronised en and timed like a
+  // flop. That gate would draw about 1.3 uA in power-down if it saw the free-running clk.
+  logic       sync_clock;
+  logic       clock;
   logic [1:0] enable_sync;
   logic [1:0] bias_sync;
 
-  always_ff @(posedge clock or negedge en)
+  naktu_clock_park clock_park (
+      .clk   (clk),
+      .en    (en),
+      .parked(sync_clock)
+  );
+
+  naktu_clock_gate clock_gate (
+      .clk   (sync_clock),
+      .enable(enable_sync[1]),
+      .gated (clock)
+  );
+
+  // en and bias_ok synchronisers
+  always_ff @(posedge sync_clock or negedge en)
     if (!en) begin
       enable_sync <= '0;
       bias_sync   <= '0;
@@ -46,9 +58,11 @@ module naktu_cal (
       bias_sync   <= {bias_sync[0], bias_ok};
     end
 
+  // en clears the sequencer directly, because a runt from the gate at an en fall must meet flops
+  // that are already in reset.
   logic reset_n;
   logic bias_seen;
-  assign reset_n   = enable_sync[1];
+  assign reset_n   = en & enable_sync[1];
   assign bias_seen = bias_sync[1];
 
   // Sequencer and SAR register
@@ -119,5 +133,55 @@ module naktu_cal (
         DONE: ready <= 1'b1;
       endcase
     end
+
+endmodule
+
+// clk forced high while en is low
+module naktu_clock_park (
+    input  logic clk,
+    input  logic en,
+    output logic parked
+);
+
+`ifdef SYNTHESIS
+  logic en_n;
+
+  sg13g2_inv_1 invert (
+      .A(en),
+      .Y(en_n)
+  );
+
+  // clk drives B, the inner PMOS, so the stack's middle node does not swing in power-down
+  sg13g2_or2_1 park (
+      .A(en_n),
+      .B(clk),
+      .X(parked)
+  );
+`else
+  assign parked = clk | ~en;
+`endif
+
+endmodule
+
+// Latch-based clock gate, the kit's sg13g2_lgcp_1 in synthesis and its behaviour in simulation
+module naktu_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 icg (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched = enable;
+
+  assign gated = clk & enable_latched;
+`endif
 
 endmodule

@@ -19,6 +19,8 @@ foreach needed [list $liberty $cell_spice "$rtl_dir/naktu_cal.sv"] {
 }
 
 # Synthesis and mapping
+# The kit cells are read first as blackboxes, because the clock gate is an sg13g2_lgcp_1 instance.
+read_liberty -lib $liberty
 read_slang $rtl_dir/naktu_cal.sv --top naktu_cal
 hierarchy -check -top naktu_cal
 synth -top naktu_cal -flatten
