@@ -1,8 +1,9 @@
 # naktu_cal at the 100 MHz bench clock
 
-set period 10.0
+# ORFS reads clk_period by name for the synthesis target, so the name stays.
+set clk_period 10.0
 
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -20,12 +21,12 @@ set_max_fanout 8 [current_design]
 # trim leaves at one edge and data, the comparator's answer, is sampled at the next. We leave the
 # analog chain 6 ns of the cycle and split the rest, 2 ns for the outputs and 2 ns for data in.
 set outputs [all_outputs]
-set_output_delay -max [expr {$period - 2.0}] -clock clk $outputs
+set_output_delay -max [expr {$clk_period - 2.0}] -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 
 # data is asynchronous analog: near the threshold it can change at any time, so there is no hold
 # check. A late change is the sampling flop's resolution time, which the cycle covers.
-set_input_delay -max [expr {$period - 2.0}] -clock clk [get_ports data]
+set_input_delay -max [expr {$clk_period - 2.0}] -clock clk [get_ports data]
 set_input_delay -min 0.0 -clock clk [get_ports data]
 set_false_path -hold -from [get_ports data]
 
