@@ -84,5 +84,5 @@ Link with a residual offset
 
 ``model/seeds.py`` takes the residual and one level of each of the 20 offset seeds at slow and
 fast from a signoff run, rebuilds the chain from the model bench's printed parameters at that
-corner, and gives each seed's jitter and bit-error ratio, each level on its unfavourable side of
-the residual. ``make link-residual`` runs it on the last ``make test``.
+corner, and gives each seed's jitter and bit-error ratio with the threshold moved by the seed's
+signed residual. ``make link-residual`` runs it on the last ``make test``.

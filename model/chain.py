@@ -237,11 +237,10 @@ class Chain:
         return (low + high) / 2
 
     def level_bit_error_ratio(self, level, residual):
-        """Bit-error ratio for a given one level with the threshold moved by the residual, each
-        level taking the side that hurts it."""
+        """Bit-error ratio for a given one level with the threshold moved by a signed residual."""
         sigma_one = self.noise.one_rms(self.detector, self.base_peak_for(level))
-        q_zero = (self.step - abs(residual)) / self.noise.zero_rms
-        q_one = (level - self.step - abs(residual)) / sigma_one
+        q_zero = (self.step + residual) / self.noise.zero_rms
+        q_one = (level - self.step - residual) / sigma_one
         return 0.5 * (q_function(q_zero) + q_function(q_one))
 
     def bit_error_ratio(self, emf, residual=0.0, step=None):
@@ -273,18 +272,19 @@ def prbs7(bits=127, seed=0x7F):
     return np.array(out, int)
 
 
-def edge_jitter(chain, emf, residuals, gbps=2.5, dt=0.5e-12, repeats=2, level=None):
+def edge_jitter(chain, emf, residuals, gbps=2.5, dt=1e-12, repeats=2, level=None):
     """Peak-to-peak spread of the limiter output's zero crossings about the bit grid, for each residual.
 
     The detector output follows the carrier's envelope through its node pole, the threshold is the
     step plus the residual, and each limiter stage is its pole followed by its centred tanh (the
-    search has nulled the chain's own offset). A closed eye gives one bit period."""
+    search has nulled the chain's own offset). A closed eye gives one bit period. level, where
+    given, holds the one level for each residual in place of the one at emf."""
     pattern = np.tile(prbs7(), repeats)
     tbit = 1e-9 / gbps
     per_bit = int(round(tbit / dt))
     envelope = np.repeat(pattern, per_bit).astype(float)
-    level = chain.one_level(emf) if level is None else level
     residuals = np.asarray(residuals, float)
+    level = np.full_like(residuals, chain.one_level(emf)) if level is None else np.asarray(level, float)
     thresholds = chain.step + residuals
     stages = chain.limiter.centred().stages
     poles = [chain.detector.tau] + [stage.tau for stage in stages]

@@ -51,10 +51,11 @@ def predict(run_folder, corners):
         samples = sorted(run_folder.glob(f"offset/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
         if len(samples) != 20:
             raise TableError(f"{len(samples)} offset samples at {corner}, not 20")
-        for folder in samples:
-            seed = read_log(folder / "run.log", ["residual_signed_mv", "one_level_mv"])
-            residual, level = seed["residual_signed_mv"] * 1e-3, seed["one_level_mv"] * 1e-3
-            jitter = max(chain.edge_jitter(model, 30e-3, [residual, -residual], level=level))
+        seeds = [read_log(folder / "run.log", ["residual_signed_mv", "one_level_mv"]) for folder in samples]
+        residuals = [seed["residual_signed_mv"] * 1e-3 for seed in seeds]
+        levels = [seed["one_level_mv"] * 1e-3 for seed in seeds]
+        jitters = chain.edge_jitter(model, 30e-3, residuals, level=levels)
+        for folder, residual, level, jitter in zip(samples, residuals, levels, jitters):
             ber = model.level_bit_error_ratio(level, residual)
             rows.append((corner, folder.name.rsplit("_", 1)[1], residual, level, jitter, ber))
     return rows

@@ -47,6 +47,7 @@ def write_link_dat(path, trim):
         "v(ready)": np.where(time > 150e-9, VDDL, 0.0),
         "i(vvcc)": np.where(time > 10e-9, -3e-3, -1e-8),
         "i(vvddl)": np.full_like(time, -0.3e-3),
+        "v(bias_ok)": np.where(time > 50e-9, VDDL, 0.0),
     }
     if trim:
         for bit in range(6):

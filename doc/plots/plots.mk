@@ -14,4 +14,5 @@ plots:
 	$(MAKE) --no-print-directory layout-picture
 	$(PYTHON) doc/plots/link_edges.py --run "$(RUN)" --png doc/link_edges.png $(LINK_RUNS)
 	$(PYTHON) doc/plots/wake.py --run "$(RUN)" --png doc/wake.png $(LINK_RUNS)
+	$(PYTHON) doc/plots/model_curves.py --run "$(RUN)" $(LINK_RUNS)
 	$(PYTHON) doc/plots/datasheet_table.py --run "$(RUN)" --rst doc/datasheet_table.rst $(TABLE_RUNS)

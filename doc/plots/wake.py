@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake sequence of a link run: enable, supply current, trim code and ready."""
+"""Wake sequence of a link run: enable, bias_ok, trim code and ready."""
 import argparse
 import sys
 
@@ -13,7 +13,7 @@ import linkruns  # noqa: E402
 from linkruns import PlotError  # noqa: E402
 
 TRIM = [f"v(trim{bit})" for bit in range(6)]
-NAMES = ["v(en)", "v(ready)", "i(vvcc)", *TRIM]
+NAMES = ["v(en)", "v(ready)", "v(bias_ok)", *TRIM]
 READY_LIMIT = 200e-9
 
 
@@ -43,10 +43,8 @@ def draw(run, data, span, label):
     axes[0].plot(nanoseconds, data["v(en)"][shown], color="tab:blue")
     axes[0].set_ylabel("en (V)")
 
-    # The bias block's own outputs and bias_ok are not saved by the bench, so the analog supply
-    # current stands for the bias coming up.
-    axes[1].plot(nanoseconds, -data["i(vvcc)"][shown] * 1e3, color="tab:orange")
-    axes[1].set_ylabel("vcc current\n(mA)")
+    axes[1].plot(nanoseconds, data["v(bias_ok)"][shown], color="tab:orange")
+    axes[1].set_ylabel("bias_ok (V)")
 
     axes[2].step(nanoseconds, code[shown], where="post", color="tab:green")
     axes[2].set_ylabel("trim code")
