@@ -477,3 +477,45 @@ fast means 5% apart, the spread at each corner must come down to about 3.5% (σ)
 holds with some margin. That needs both halves of idac's spread narrowed: the diode units (16 a
 side, 36 more units) and the copies on po (a 1 µm diode and copies of its own). Neither is done,
 and the row stands in ``signoff/pending``.
+
+Model and its benches
+---------------------
+
+Limiter transfer from a dc sweep
+  The first model deck swept a current through the detector node with ``.dc``. Its first point
+  solved the bias block into its off state (detector at 0.63 V in place of 1.40 V), so the stage
+  curves were those of an unbiased limiter. The same deck's ``.op`` and ``.ac`` found the right
+  state. Fix: a slow current ramp in the transient deck, 10 ns a leg, down, up and down, which
+  starts from the transient's own operating point.
+
+A 2 ps step on a 47 ns transient
+  ``tran 2p 47n`` holds ngspice's largest step at 2 ps over the whole ramp, which cost 470 CPU-s
+  at tt. Fix: ``tran 500p``, with the carrier holding the step short only where it runs (about
+  50 CPU-s for the transient at tt).
+
+KLU and the operating point
+  With KLU, the transient deck's operating point converged at tt in a hand run and failed in a
+  signoff run, whose cells come in another order. Fix: the default sparse solver, which costs
+  no more here.
+
+Stage fit from a swept input held twice
+  The ramp passes each input level three times, so a slope taken between neighbouring points of
+  the sorted sweep jumped in sign, and the fit started at fast from a gain of -0.05. Fix: the
+  starting line comes from a straight fit through the middle fifth of the sweep, and the solver
+  takes a least-squares step, so that a nearly linear stage (swing far above its output) can't
+  make the normal equations singular.
+
+A jitter figure with the threshold outside the eye
+  Under the DAC reference fault the step at slow is 1.44 mV, so a -1.5 mV residual puts the
+  threshold under the zero level and the limiter output never crosses zero. The model raised an
+  error, which voided the whole bench and its fault check. Fix: a closed eye counts as one bit
+  period.
+
+Faults that did not move the model
+  A half-area input coupling capacitor was the first model fault. It moved the tank's peak to
+  49 GHz and lifted the bases to 1.08 of the EMF, so the bit-error ratio at 30 mV stayed at its
+  floor, which the zero level sets (model bench at tt in a patched copy). Detector loads drawn at
+  half length moved the ratio to 10^-5.9 at fast, but the ac deck's operating point failed at tt
+  in the patched copy, and a crash catches nothing. The kept fault doubles the DAC reference
+  diode, which halves the threshold step: 10^-3.6, 10^-4.3 and 10^-2.9 at tt, slow and fast in a
+  patched copy.

@@ -21,7 +21,7 @@ Detector
   ``I0`` the modified Bessel function and ``x = V_b / (2 zeta V_T)``. The two halves and the
   dummy's subtraction give ``V_det = 2 R_L I_0 (I0(x) - 1)``, which is
   ``R_L I_0 V_b^2 / (8 zeta^2 V_T^2)`` at small input. ``R_L`` is the detector node's impedance
-  at low frequency and ``I_0`` the pair's branch current, both from the operating point. Only
+  at 1 MHz in the ``.ac`` run and ``I_0`` the pair's branch current at the operating point. Only
   ``zeta`` is fitted, to the detector's levels at 6, 12 and 30 mV of a 50 GHz carrier. The
   node's pole comes from the same ``.ac`` run.
 
