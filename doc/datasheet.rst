@@ -84,17 +84,67 @@ schematic, or the model. The table is generated from the run named in its first 
 Offsets before and after trim
 -----------------------------
 
-RUN_OFFSETS
+The offset is referred to the detector output and measured by the offset bench on the extracted
+core over 20 fixed mismatch seeds at slow and at fast, with the decision noise of the corner
+added during the search (clean-clone run of revision 7387ceb).
+
+==========================  ==============  ==============
+Offset, magnitude (mV)      slow, 20 seeds  fast, 20 seeds
+==========================  ==============  ==============
+Before trim, largest        8.34            15.21
+Before trim, mean           2.82            4.73
+After trim, largest         0.66            0.88
+After trim, mean            0.26            0.24
+Limit after trim            1.5             1.5
+==========================  ==============  ==============
+
+The trim DAC spans about +-24 mV at the detector output in steps of 0.72 to 0.76 mV, so every
+seed's offset lies well inside its range, and the residual is set by the half-step rounding and
+the decision noise.
 
 Model estimates
 ---------------
 
-RUN_MODEL
+The model (doc/model.rst) is fitted at each corner to its own block runs on the extracted core.
+Its figures from the same run:
+
+=================================================  ========  ========  ========
+Model figure                                       tt        slow      fast
+=================================================  ========  ========  ========
+Conversion gain, model less transistors, 20 mV     0.43 dB   0.11 dB   0.46 dB
+Detector zeta (fitted)                             1.067     1.063     1.067
+Zero-level noise at the decision (mV rms)          0.461     0.399     0.543
+Q of the zero level at 30 mV                       6.46      7.22      5.56
+Q of the one level at 30 mV                        7.51      6.67      8.22
+Bit-error ratio at 30 mV, default threshold        10^-10.6  10^-11.2  10^-8.2
+Limiter-output jitter at 30 mV, no residual (ps)   8.0       4.3       17.7
+=================================================  ========  ========  ========
+
+The input for a bit-error ratio of 1e-12 at tt is 31.1 mV with the threshold pins at code 5
+(3.7 mV). At the default code 4 no input reaches 1e-12, because the zero level's noise alone
+holds the ratio near 10^-10.6. Both are estimates from ``.noise``, since ngspice has no periodic
+noise analysis and its devices are silent in a transient.
 
 Unmet and stretch rows
 ----------------------
 
-RUN_UNMET
+These rows are not met. Each stands in ``signoff/pending`` with its reason, and
+doc/failures.rst holds the attempts behind it.
+
+* Sensitivity (stretch): 31.1 mV at tt against 15 mV. At 15 mV the one level is about 1.6 mV,
+  under the threshold step that the zero level's noise needs, so it is out of reach without gain
+  ahead of the detector.
+* Jitter with the threshold 1.5 mV off the calibrated one (jitter_residual): 284.4 ps at slow
+  with +1.5 mV against 100 ps, three of four cases over. The residual left by calibration is
+  0.88 mV at most over the seeds, and the link after its own calibration shows 46.3 ps at worst.
+* Detector time constant (detector_pole): 35.19 ps at slow against 35 ps.
+* One level over the mismatch seeds (offset_one_level): 6.71 to 9.27 mV at fast, five of 40
+  seeds over 7.9 mV.
+* DAC step over the mismatch seeds (dac_step_mismatch): 0.832 mV at one fast seed against
+  0.825 mV.
+* Link with each seed's residual (link_with_residual): the model's bit-error ratio at fast seed
+  14 is 10^-5.97 against 10^-6.
+* The square-law check at tt: 10.06% under the formula at 2 mV against 10%.
 
 Figures
 -------
@@ -127,4 +177,12 @@ Figures
 Views and runs
 --------------
 
-RUN_VIEWS
+Every figure here comes from one clean-clone run of ``.ci/run`` on revision 7387ceb, which
+builds the project and runs ``signoff run`` on ``signoff/naktu.toml`` and
+``signoff/naktu_core.toml``. The core is drawn by ``layout/naktu_core.py``, checked for DRC in
+KLayout and LVS in Netgen, and extracted with Magic (capacitance only); the extracted core stands
+in every receiver bench. The bias, input network, limiter stages 2 and 3, DAC and c2c are
+schematics with estimated wire loads. The calibration logic runs against the transistors through
+d_cosim (Verilator); its slack and routing figures come from OpenROAD-flow-scripts on the kit's
+slow and fast Liberty with a 5% derate. The crossed corners of process and temperature are in
+doc/corners.rst. The plots are made by ``make plots`` from that run's output.

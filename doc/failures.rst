@@ -376,6 +376,11 @@ CPU time (link_cpu, offset_cpu, ci_cpu; open)
 The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, and the
 clean-clone run of revision 08191e2 204.6 on an idle one, with a link run at 7.2 to 9.8 CPU-minutes
 against 6 and an offset sample at about 1.8 against 1. The clean-clone run of revision 07eca84, with the changes below, took 174.7 CPU-minutes (README, CPU time), a link run 6.7 to 8.8 and an offset sample 1.1 to 2.1 (1.47 on average).
+The clean-clone run of revision 7387ceb, with the model, noise and flow benches and the model
+fault added (about 12 CPU-minutes between them) and the analog decks unchanged, took 153.3: the
+link runs 6.0 CPU-minutes on average, the residual runs 6.9 and an offset sample 1.11, so the
+same decks ran some 22% faster than in the run of 07eca84. The total moves that much with the
+machine's state, and the aim is not met with a margin in either run.
 
 The link's cost is per time point. In a hand run of the tt deck of revision 59a3413 (extracted
 core) the wake and calibration to 210 ns took 25 of 496 CPU-s, and the 51 ns of carrier took

@@ -86,3 +86,28 @@ Link with a residual offset
 fast from a signoff run, rebuilds the chain from the model bench's printed parameters at that
 corner, and gives each seed's jitter and bit-error ratio with the threshold moved by the seed's
 signed residual. ``make link-residual`` runs it on the last ``make test``.
+
+In the clean-clone run of revision 7387ceb the 40 seeds give 38.1 ps of limiter-output jitter at
+most, against the jitter row's 100 ps, and a bit-error ratio under 10^-6 at every seed but one:
+fast seed 14, whose residual of -0.52 mV leaves the threshold 2.49 mV over the zero level, 4.6
+times the 0.54 mV of noise, for 10^-5.97. The row (``link_with_residual``) stands in
+``signoff/pending``. At fast the zero level needs a residual above about -0.43 mV for 10^-6, so
+either the residual's spread at fast (0.21 mV rms over the seeds) or the decision noise must come
+down by some 10%. The model counts the noise at the limiter output, and the c2c's own input
+bandwidth, which would take some of it out, is not in the model.
+
+Comparison with the transistors
+-------------------------------
+
+The conversion gain at 20 mV agrees within 0.43, 0.11 and 0.46 dB at tt, slow and fast, and the
+detector's level at 20 mV within 0.5% (the datasheet has the model's other figures). At 30 mV and
+no residual the model's limiter-output jitter is 8.0 ps at tt, where the link bench measures
+7.8 ps at the data output. With a residual of 1.5 mV either way it gives 18 to 75 ps at the
+limiter output over the three corners, where the linkres bench measures 34 to 284 ps at the data
+output at slow and fast. In that linkres run at slow with +1.5 mV (clean-clone run of revision
+7387ceb, extracted core) the rising edges lag the falling ones on average by 85 ps at the stage-1
+output, 110 ps at the limiter output and 213 ps at the data output, measured from the envelope's
+edges. So the model, at 75 ps peak to peak, already falls short at the limiter output, where the
+stages come out of saturation more slowly on one edge than a pole and a tanh do, and the c2c
+adds about as much again. The model's jitter with a residual is therefore an underestimate, and
+the linkres bench stays the measure of the jitter_residual row.

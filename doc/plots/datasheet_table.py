@@ -198,16 +198,20 @@ def deck_cells(root, deck):
     return reached
 
 
-def view(root, config, source, netlists):
-    if source == "model":
+def view(root, config, source, netlists, figure=""):
+    # the model bench, and the sensitivity that the noise bench takes from the model
+    if source == "model" or figure == "noise.sensitivity_mv":
         return "model"
+    if source == "flow":
+        return "routed logic"
     bench = config.benches.get(source)
     if bench is None:
         return "layout" if source in config.drawn else NONE
     if "deck" in bench:
         cells = deck_cells(root, bench["deck"])
     elif "cell" in bench:
-        cells = {bench["cell"].lower()}
+        named = bench["cell"]
+        cells = {cell.lower() for cell in ([named] if isinstance(named, str) else named)}
     else:
         return "RTL"
     drawn = any(cell.lower() in cells for cell in config.drawn)
@@ -303,7 +307,7 @@ def table_row(root, config, spec, values, pending):
 
     netlists = {value.netlist for value in kept}
     return [about, limit_text(spec), number(min(numbers)), typical_text, number(max(numbers)),
-            spec.get("unit", ""), corner_text(kept), view(root, config, source, netlists), status]
+            spec.get("unit", ""), corner_text(kept), view(root, config, source, netlists, spec.get("figure", "")), status]
 
 
 def build_table(root, folders, run):

@@ -22,27 +22,29 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 ## Results
 
 Unless a row says otherwise, every figure comes from one clean-clone run of `.ci/run` (which runs
-`make test`) on revision 07eca84 (2026-12-21), with the core extracted from its layout
+`make test`) on revision 7387ceb (2026-12-21), with the core extracted from its layout
 (capacitance only) in every bench, link included, and every other block from its schematic with
-estimated wire loads. The pending list and the documents follow that run. Worst means the worst
-over the corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast is ff,
-bcs, 1.58 V, 85 C.
+estimated wire loads. The datasheet (doc/datasheet.rst) holds the full table with minimum,
+typical and maximum of every row, generated from the same run. Worst means the worst over the
+corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V,
+85 C.
 
-| Row | Limit | Corners | Result (extracted core) | Status |
-|---|---|---|---|---|
-| Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors, function_typical) | 0 | tt, slow, fast | 0 at each | met |
-| Enable to ready (ready) | 200 ns | tt, slow, fast | 143.4 ns worst | met |
-| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.8, 46.3, 31.0 ps | met |
-| Active power, both supplies (active_power) | 20 mW | tt | 5.09 mW | met |
-| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.915 uA (vcc 0.024, vddl 0.891) | met |
-| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.66 mV slow, 0.88 mV fast | met |
-| Offset before trim, quoted (offset_untrimmed) | stretch | slow, fast, 20 seeds each | 8.3 mV slow, 15.2 mV fast | printed |
-| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 40.1, 45.3, 36.7 ns | met |
-| Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | met |
-| Model against transistors (model_gain) | 1 dB | | not built | pending |
-| Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 | met |
-| Setup and hold slack, route (logic_*) | | | flow not run | pending |
-| Sensitivity for BER 1e-12 (sensitivity) | 15 mV, stretch | tt | needs the model | pending |
+| Row | Limit | Corners | Result | View | Status |
+|---|---|---|---|---|---|
+| Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors, function_typical) | 0 | tt, slow, fast | 0 at each | extracted core | met |
+| Enable to ready (ready) | 200 ns | tt, slow, fast | 143.4 ns worst | extracted core | met |
+| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.8, 46.3, 31.0 ps | extracted core | met |
+| Active power, both supplies (active_power) | 20 mW | tt | 5.09 mW | extracted core | met |
+| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.862 uA | extracted core | met |
+| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.88 mV worst | extracted core | met |
+| Offset before trim, quoted (offset_untrimmed) | quoted | slow, fast, 20 seeds each | up to 15.2 mV | extracted core | printed |
+| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 40.1, 45.3, 36.7 ns | extracted core | met |
+| Model against transistors, conversion gain at 20 mV (model_gain) | 1 dB | tt, slow, fast | 0.43, 0.11, 0.46 dB | model | met |
+| Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 and 0 | RTL | met |
+| Setup and hold slack at slow and fast, 5% derate (logic_setup_slack, logic_hold_slack) | 0 ns | | 0.25 and 0.11 ns | routed logic | met |
+| Violations after detailed routing (logic_route) | 0 | | 0 | routed logic | met |
+| Input for a bit-error ratio of 1e-12 (sensitivity), estimate from .noise | 15 mV, stretch | tt | 31.1 mV (threshold code 5) | model | unmet |
+| Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | extracted core | met |
 
 The project's own rows, from the design reviews and the block budgets:
 
@@ -64,6 +66,15 @@ The project's own rows, from the design reviews and the block budgets:
 | Thin oxide at wake, en toggling and iref late (lv_oxide) | 1.32 V | 1.263 V worst | startup, extracted | met |
 | Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.995 tt, 0.995 slow, 0.996 fast | noise, extracted | met |
 | Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.401 and 0.359 mV, landed -0.021 and +0.021 mV from the boundary | offset, extracted | met |
+| Model bit-error ratio at 30 mV, default threshold (model_ber_30mv) | 10^-6 | 10^-10.6 tt, 10^-11.2 slow, 10^-8.2 fast | model | met |
+| Link with each offset seed's residual and one level (link_with_residual, `make link-residual`) | 100 ps, 10^-6 | jitter 38.1 ps worst; bit-error ratio 10^-5.97 at fast seed 14, 1 of 40 over | model on the offset seeds | missed, pending |
+
+The model (doc/model.rst) takes its parameters from its own block runs at each corner and
+matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.46 dB. At 30 mV
+it gives Q = 6.46 for the zero level and 7.51 for the one level at tt (5.56 and 8.22 at fast). The
+zero level's noise, 0.46 mV rms at tt and 0.54 mV at fast against the 3 mV step, floors the
+bit-error ratio near 10^-10.6 at tt whatever the input, so the sensitivity stretch row is out of
+reach without gain ahead of the detector.
 
 The square-law pytest (`tests/test_square_law.py`) finds the detector 10.06% under
 R_L I_0 V_in^2 / (8 V_T^2) at 2 mV at tt, against its 10%. It stays in as a listed miss (pending
@@ -75,28 +86,29 @@ the link with a residual at ss_hot and t at ff_cold failed.
 
 ### CPU time
 
-The clean-clone `.ci/run` of revision 07eca84 with an empty HOME took 174.7 CPU-minutes (GNU
-time, 10433 s user plus 48 s system; 28.2 minutes on 8 cores) against the aim of 150, and passed
+The clean-clone `.ci/run` of revision 7387ceb with an empty HOME took 153.3 CPU-minutes (GNU
+time, 9131 s user plus 67 s system; 28.0 minutes on 8 cores) against the aim of 150, and passed
 (SIGNOFF OPEN for the receiver, every miss on the pending list; SIGNOFF PASS for the drawn core).
 Each ngspice run is single-threaded, and the table sums each run's wall time in that run, which
 stands for its CPU time.
 
 | Part | Runs | CPU minutes | Note |
 |---|---|---|---|
-| pytest | 103 tests | 4.1 | the sizing tables, the square law and the benches' own tests |
-| link | 6 | 45.9 | 2.5 and 3.2 Gb/s at three corners, 6.7 to 8.7 minutes a run |
-| linkres | 4 | 33.9 | slow and fast at +1.5 and -1.5 mV, 7.9 to 8.8 minutes a run |
-| offset | 42 | 61.9 | 20 seeds at slow and fast, two planted cases at tt; 1.1 to 2.1 a seed |
-| startup | 3 | 7.5 | |
-| c2c | 3 | 5.2 | 2 ps steps, for the thin-oxide peak |
-| dacmm | 40 | 5.0 | 20 seeds at slow and fast |
-| dac, sleep, noise, ac, bias | 3, 1, 3, 3, 3 | 2.3, 1.7, 1.0, 0.7, 0.5 | |
-| planted faults, naktu_core.toml | | about 1.5 | the faults' reruns; DRC, LVS, extraction and the core bench |
+| pytest | 167 tests | 4.5 | the sizing tables, the square law, the model and the benches' own tests |
+| offset | 42 | 46.8 | 20 seeds at slow and fast, two planted cases at tt |
+| link | 6 | 36.0 | 2.5 and 3.2 Gb/s at three corners |
+| linkres | 4 | 27.7 | slow and fast at +1.5 and -1.5 mV |
+| startup, c2c, dacmm | 3, 3, 40 | 5.7, 4.7, 4.1 | |
+| model, noise | 3, 3 | 3.8, 2.1 | the noise bench runs the model at tt for the sensitivity |
+| flow | 1 | 2.4 | OpenROAD-flow-scripts on naktu_cal, one thread |
+| dac, sleep, ac, bias | 3, 1, 3, 3 | 1.8, 1.3, 0.6, 0.5 | |
+| planted faults, naktu_core.toml, build | | about 9 | the faults' reruns (the model fault at three corners); DRC, LVS, extraction and the core bench; Verilator, Yosys and the layout |
 
-A link run is 6.7 to 8.8 CPU-minutes against the 6 the plan allows (pending `link_cpu`), and an
-offset sample 1.1 to 2.1 against 1 (pending `offset_cpu`). doc/failures.rst (CPU time) has the
-three rounds of attempts: the ten link runs are held by the carrier's time points, about seven a
-carrier period, and with the 42 offset samples they alone take about 140 CPU-minutes.
+In the clean-clone run of revision 07eca84 the same link, linkres and offset runs took 141.7
+CPU-minutes against 110.5 here, with the analog circuits and their decks unchanged, so the total
+moves by tens of minutes from one run to the next on this machine. The link and offset runs
+are most of it; doc/failures.rst (CPU time) has the three rounds of
+attempts to shorten them (pending `link_cpu`, `offset_cpu`, `ci_cpu`).
 
 Figures not yet met, and every part of the specification not built yet, stand in
 `signoff/pending`, which CI prints at the end of every run. doc/failures.rst holds the attempts
@@ -109,13 +121,16 @@ behind each missed row, doc/corners.rst the crossed corners, doc/layout.rst the 
 | `make link` | The main job: builds the logic library and the drawn core, and runs the receiver end to end at tt: wake, calibration and one PRBS7 period at 2.5 Gb/s and 30 mV. It prints bit errors, jitter, enable-to-ready time and active power. |
 | `make test` | What CI runs: builds everything from source, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-Other targets: `make layout` (the core's GDS in `build/gds/`), `make layout-picture`
-(doc/naktu_core_layout.png), `make link-halfstep` (the link at tt with half the step, and the
-change in '1' level and jitter), `make crossings` (every block's shortest bench at the crossed
-corners, and the link there with a residual), `make feed-sweep` (ac and the link with the feed
-inductance at half and one and a half times its estimate), `make cosim`, `make logic-netlist`,
-`make logic` and `make sizing`. link-halfstep, crossings and feed-sweep are records made outside
-CI; their results are in doc/corners.rst and doc/layout.rst.
+Other targets: `make plots RUN="..." SIGNOFF_OUT=...` (the datasheet's plots and its table from
+a signoff run's output), `make link-residual` (the model's jitter and bit-error ratio for each
+offset seed of the last `make test`, which runs it too), `bash flow/flow.sh` (the logic through
+OpenROAD-flow-scripts, as the flow bench runs it), `make layout` (the core's GDS in
+`build/gds/`), `make layout-picture` (doc/naktu_core_layout.png), `make link-halfstep` (the link at
+tt with half the step, and the change in '1' level and jitter), `make crossings` (every block's
+shortest bench at the crossed corners, and the link there with a residual), `make feed-sweep` (ac
+and the link with the feed inductance at half and one and a half times its estimate),
+`make cosim`, `make logic-netlist`, `make logic` and `make sizing`. link-halfstep, crossings and
+feed-sweep are records made outside CI; their results are in doc/corners.rst and doc/layout.rst.
 
 ## Sign-off
 
@@ -126,9 +141,10 @@ own row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 that failed is on the pending list, so the design is not finished.
 
 The project also needs ngspice 45 (with XSPICE d_cosim), Verilator, Icarus Verilog, Yosys with
-read_slang, Magic, Netgen, KLayout with its Python module, and the IHP SG13G2 kit under
-`PDK_ROOT`. `.ci/run` checks that they are present and installs the Python packages in
-`requirements.txt` (gdstk for the layout script among them).
+read_slang, Magic, Netgen, KLayout with its Python module, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` checks that they are
+present and installs the Python packages in `requirements.txt` (gdstk for the layout script,
+NumPy for the model, matplotlib for the plots).
 
 ## Layout of the repository
 
@@ -138,8 +154,10 @@ read_slang, Magic, Netgen, KLayout with its Python module, and the IHP SG13G2 ki
 | `layout/` | The core's layout script (gdstk), the kit cells it reads, and the picture script |
 | `corners/` | The crossed corners, run by `make crossings` only |
 | `rtl/` | Calibration logic, its d_cosim wrapper, testbenches, synthesis script |
+| `flow/` | The logic's OpenROAD-flow-scripts configuration, constraints, run script and report reader |
+| `model/` | The chain model, its command bench and the per-seed link estimate |
 | `benches/` | ngspice decks for the sign-off rows and their measurement scripts |
 | `sizing/` | Scripts that sweep the kit's devices into sizing tables |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest checks; `tests/cases/` holds inputs the project writes itself, `tests/faults/` the planted faults |
-| `doc/` | Block notes, the design review and the design failures met so far |
+| `doc/` | The datasheet, block notes, the model, the design review, the design failures, and `doc/plots/` with the scripts behind the datasheet's plots and table |
