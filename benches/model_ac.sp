@@ -65,14 +65,20 @@ let z_det = mag(v(detn) - v(detp))
 let h1 = mag(v(xafe.o1p) - v(xafe.o1n)) / z_det
 let h2 = mag(v(xafe.xlim.o2p) - v(xafe.xlim.o2n)) / z_det
 let h3 = mag(v(xafe.o3p) - v(xafe.o3n)) / z_det
-wrdata model_stages.txt z_det h1 h2 h3
+let hd = mag(v(xafe.xc2c.outp) - v(xafe.xc2c.outn)) / z_det
+wrdata model_stages.txt z_det h1 h2 h3 hd
 
 * noise at the limiter output, referred to the detector output by the limiter's gain
 noise v(xafe.o3p, xafe.o3n) itest dec 20 1e6 1e11 1
-print all > noise_limiter.txt
 setplot previous
 let s_out = onoise_spectrum * onoise_spectrum
 wrdata model_noise.txt s_out
+
+* noise at the c2c preamplifier's output, the last linear node before the comparators
+noise v(xafe.xc2c.outp, xafe.xc2c.outn) itest dec 20 1e6 1e11 1
+setplot previous
+let s_decision = onoise_spectrum * onoise_spectrum
+wrdata model_decision_noise.txt s_decision
 
 * noise at the bases around the carrier, which the carrier mixes down at the one level
 alter itest acmag = 0

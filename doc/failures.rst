@@ -516,6 +516,17 @@ A jitter figure with the threshold outside the eye
   error, which voided the whole bench and its fault check. Fix: a closed eye counts as one bit
   period.
 
+Decision noise taken at the limiter output
+  The first model took the zero level's noise at the limiter output, 0.461, 0.399 and 0.543 mV
+  rms at tt, slow and fast referred to the detector output (clean-clone run of revision 7387ceb).
+  With it, one fast offset seed of 40 (seed 14, residual -0.52 mV) came out at a bit-error ratio
+  of 10^-5.97 against the 10^-6 of link_with_residual. The decision is taken by the c2c's
+  comparators, behind its preamplifier, whose 3.2 GHz bandwidth at fast (against 4.5 GHz at the
+  limiter output) takes out more noise than the preamplifier adds. Fix: the noise is taken at the
+  preamplifier's output and referred by the gain from the detector output to there: 0.390, 0.334
+  and 0.463 mV (development run of the model bench at the three corners). The same seeds then
+  give 10^-7.8 at worst.
+
 Faults that did not move the model
   A half-area input coupling capacitor was the first model fault. It moved the tank's peak to
   49 GHz and lifted the bases to 1.08 of the EMF, so the bit-error ratio at 30 mV stayed at its
@@ -523,4 +534,4 @@ Faults that did not move the model
   half length moved the ratio to 10^-5.9 at fast, but the ac deck's operating point failed at tt
   in the patched copy, and a crash catches nothing. The kept fault doubles the DAC reference
   diode, which halves the threshold step: 10^-3.6, 10^-4.3 and 10^-2.9 at tt, slow and fast in a
-  patched copy.
+  patched copy, with the noise still taken at the limiter output.

@@ -33,11 +33,15 @@ Limiter
   ``.ac`` response.
 
 Noise
-  The zero level's noise is the ``.noise`` density at the limiter output, integrated from 1 MHz
-  to 100 GHz and divided by the limiter's low-frequency gain. At the one level the carrier also
-  mixes the bases' noise around 50 GHz (from a second ``.noise`` run at the bases) into the
-  baseband, ``sigma_mix^2 = (dV_det/dV_b)^2 * 2 S_b * B``, where ``B`` is the noise bandwidth of
-  the detector node and limiter together. ngspice has no periodic noise analysis and its devices
+  The decision is taken by the c2c's comparators, so the zero level's noise is the ``.noise``
+  density at the c2c preamplifier's output (the last linear node before them), integrated from
+  1 MHz to 100 GHz and divided by the gain from the detector output to that node at low
+  frequency. It holds every source up to there, the preamplifier's own included, through the
+  bandwidth the comparators see. At the one level the carrier also mixes the bases' noise around
+  50 GHz (from a second ``.noise`` run at the bases) into the baseband,
+  ``sigma_mix^2 = (dV_det/dV_b)^2 * 2 S_b * B``, where ``B`` is the noise bandwidth from the
+  detector node to the preamplifier's output. The bench also prints the noise at the limiter
+  output referred the same way (``noise_limiter_mv``), which was the model's first choice. ngspice has no periodic noise analysis and its devices
   are silent in a transient, so every noise figure here is an estimate from ``.noise``.
 
 Bit errors
@@ -56,7 +60,8 @@ Benches
 -------
 
 ``benches/model_ac.sp`` holds the small-signal analyses (the input network, the detector node and
-each stage's response, and the two ``.noise`` runs) and ``benches/model_tran.sp`` the large-signal
+each stage's response, and the ``.noise`` runs at the limiter output, at the c2c preamplifier's
+output and at the bases) and ``benches/model_tran.sp`` the large-signal
 ones (a carrier staircase of 0, 6, 12, 20 and 30 mV, then the current ramp). Both are plain decks
 of the whole front end (``naktu_afe``), awake and searching at code 32. ``model/bench.py`` joins
 each to the corner's header and cells, with the extracted core, runs them, fits the model and
@@ -87,14 +92,7 @@ fast from a signoff run, rebuilds the chain from the model bench's printed param
 corner, and gives each seed's jitter and bit-error ratio with the threshold moved by the seed's
 signed residual. ``make link-residual`` runs it on the last ``make test``.
 
-In the clean-clone run of revision 7387ceb the 40 seeds give 38.1 ps of limiter-output jitter at
-most, against the jitter row's 100 ps, and a bit-error ratio under 10^-6 at every seed but one:
-fast seed 14, whose residual of -0.52 mV leaves the threshold 2.49 mV over the zero level, 4.6
-times the 0.54 mV of noise, for 10^-5.97. The row (``link_with_residual``) stands in
-``signoff/pending``. At fast the zero level needs a residual above about -0.43 mV for 10^-6, so
-either the residual's spread at fast (0.21 mV rms over the seeds) or the decision noise must come
-down by some 10%. The model counts the noise at the limiter output, and the c2c's own input
-bandwidth, which would take some of it out, is not in the model.
+The seeds' figures are in the README and the datasheet, from the run they name.
 
 Comparison with the transistors
 -------------------------------

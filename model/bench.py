@@ -108,12 +108,15 @@ def read_runs(folder):
     tran_log = (folder / "model_tran.log").read_text(errors="replace")
     runs = {
         "input": read_table(folder / "model_input.txt", ["ratio"]),
-        "stages": read_table(folder / "model_stages.txt", ["z_det", "h1", "h2", "h3"]),
+        "stages": read_table(folder / "model_stages.txt", ["z_det", "h1", "h2", "h3", "hd"]),
         "noise": read_table(folder / "model_noise.txt", ["s_out"]),
+        "decision_noise": read_table(folder / "model_decision_noise.txt", ["s_decision"]),
         "base_noise": read_table(folder / "model_base_noise.txt", ["s_base"]),
         "tran": read_table(folder / "model_tran.txt", ["vdet", "v1", "v2", "v3"]),
     }
     runs |= read_figures(ac_log, ["i0_branch", "temp_k", "vdet_quiet", "vdet_step"])
+    stages, noise = runs["stages"], runs["noise"]
+    runs["limiter_noise_mv"] = 1e3 * math.sqrt(integrate(noise["x"], noise["s_out"])) / float(stages["h3"][0])
     runs |= {f"tran_{key}": value for key, value in read_figures(
         tran_log, ["det0", "out0", "det6", "det12", "det20", "out20", "det30", "base6", "base30"]).items()}
     return runs
@@ -149,13 +152,14 @@ def build_chain(runs):
         stage.tau = one_pole(freq, gains[k + 1] / gains[k])
         limiter.stages.append(stage)
 
-    # noise at the decision over the limiter's low-frequency gain, and the base noise at the carrier
-    lim_gain = float(stages["h3"][0])
-    noise = runs["noise"]
-    zero_rms = math.sqrt(integrate(noise["x"], noise["s_out"])) / lim_gain
+    # noise at the decision, the c2c preamplifier's output, over its low-frequency gain from the
+    # detector output, and the base noise at the carrier
+    decision_gain = float(stages["hd"][0])
+    decision = runs["decision_noise"]
+    zero_rms = math.sqrt(integrate(decision["x"], decision["s_decision"])) / decision_gain
     base = runs["base_noise"]
     base_density = float(np.interp(chain.CARRIER_HZ, base["x"], base["s_base"]))
-    shape = (stages["z_det"] / load) * (stages["h3"] / lim_gain)
+    shape = (stages["z_det"] / load) * (stages["hd"] / decision_gain)
     mixing_bandwidth = integrate(freq, shape ** 2)
     noise_model = chain.Noise(zero_rms, base_density, mixing_bandwidth)
     return chain.Chain(input_network, detector, limiter, noise_model, runs["vdet_step"], runs["tran_det0"])
@@ -209,6 +213,7 @@ def figures(model, runs, folder):
     out += [
         ("threshold_step_mv", model.step * 1e3),
         ("noise_zero_mv", model.noise.zero_rms * 1e3),
+        ("noise_limiter_mv", runs["limiter_noise_mv"]),
         ("base_noise_nv_rthz", math.sqrt(model.noise.base_density) * 1e9),
         ("mixing_bandwidth_ghz", model.noise.mixing_bandwidth / 1e9),
         ("noise_one_30mv_mv", model.noise.one_rms(model.detector, model.base_peak(emf)) * 1e3),
