@@ -86,7 +86,7 @@ Offsets before and after trim
 
 The offset is referred to the detector output and measured by the offset bench on the extracted
 core over 20 fixed mismatch seeds at slow and at fast, with the decision noise of the corner
-added during the search (clean-clone run of revision 7387ceb).
+added during the search (clean-clone run of revision d3e3527).
 
 ==========================  ==============  ==============
 Offset, magnitude (mV)      slow, 20 seeds  fast, 20 seeds
@@ -113,17 +113,21 @@ Model figure                                       tt        slow      fast
 =================================================  ========  ========  ========
 Conversion gain, model less transistors, 20 mV     0.43 dB   0.11 dB   0.46 dB
 Detector zeta (fitted)                             1.067     1.063     1.067
-Zero-level noise at the decision (mV rms)          0.461     0.399     0.543
-Q of the zero level at 30 mV                       6.46      7.22      5.56
-Q of the one level at 30 mV                        7.51      6.67      8.22
-Bit-error ratio at 30 mV, default threshold        10^-10.6  10^-11.2  10^-8.2
+Decision noise, at the detector output (mV rms)    0.390     0.334     0.463
+Threshold step (mV)                                2.98      2.88      3.02
+Q of the zero level at 30 mV                       7.63      8.62      6.52
+Q of the one level at 30 mV                        8.87      7.96      9.65
+Bit-error ratio at 30 mV, default threshold        10^-14.2  10^-15.4  10^-10.7
 Limiter-output jitter at 30 mV, no residual (ps)   8.0       4.3       17.7
 =================================================  ========  ========  ========
 
-The input for a bit-error ratio of 1e-12 at tt is 31.1 mV with the threshold pins at code 5
-(3.7 mV). At the default code 4 no input reaches 1e-12, because the zero level's noise alone
-holds the ratio near 10^-10.6. Both are estimates from ``.noise``, since ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+The decision noise is taken at the c2c preamplifier's output, where the comparators see it. The
+input for a bit-error ratio of 1e-12 at tt is 28.2 mV at the default threshold code. Both are
+estimates from ``.noise``, since ngspice has no periodic noise analysis and its devices are
+silent in a transient. Over the 20 offset seeds at slow and fast, each with its own residual and
+one level, the model gives 38.1 ps of limiter-output jitter and a bit-error ratio of 10^-7.8 at
+worst (``make link-residual``). The model's jitter with a residual falls short of the
+transistors' (doc/model.rst), so the linkres bench, not the model, judges the jitter rows.
 
 Unmet and stretch rows
 ----------------------
@@ -131,7 +135,7 @@ Unmet and stretch rows
 These rows are not met. Each stands in ``signoff/pending`` with its reason, and
 doc/failures.rst holds the attempts behind it.
 
-* Sensitivity (stretch): 31.1 mV at tt against 15 mV. At 15 mV the one level is about 1.6 mV,
+* Sensitivity (stretch): 28.2 mV at tt against 15 mV. At 15 mV the one level is about 1.6 mV,
   under the threshold step that the zero level's noise needs, so it is out of reach without gain
   ahead of the detector.
 * Jitter with the threshold 1.5 mV off the calibrated one (jitter_residual): 284.4 ps at slow
@@ -142,8 +146,6 @@ doc/failures.rst holds the attempts behind it.
   seeds over 7.9 mV.
 * DAC step over the mismatch seeds (dac_step_mismatch): 0.832 mV at one fast seed against
   0.825 mV.
-* Link with each seed's residual (link_with_residual): the model's bit-error ratio at fast seed
-  14 is 10^-5.97 against 10^-6.
 * The square-law check at tt: 10.06% under the formula at 2 mV against 10%.
 
 Figures
@@ -177,7 +179,7 @@ Figures
 Views and runs
 --------------
 
-Every figure here comes from one clean-clone run of ``.ci/run`` on revision 7387ceb, which
+Every figure here comes from one clean-clone run of ``.ci/run`` on revision d3e3527, which
 builds the project and runs ``signoff run`` on ``signoff/naktu.toml`` and
 ``signoff/naktu_core.toml``. The core is drawn by ``layout/naktu_core.py``, checked for DRC in
 KLayout and LVS in Netgen, and extracted with Magic (capacitance only); the extracted core stands

@@ -379,8 +379,10 @@ against 6 and an offset sample at about 1.8 against 1. The clean-clone run of re
 The clean-clone run of revision 7387ceb, with the model, noise and flow benches and the model
 fault added (about 12 CPU-minutes between them) and the analog decks unchanged, took 153.3: the
 link runs 6.0 CPU-minutes on average, the residual runs 6.9 and an offset sample 1.11, so the
-same decks ran some 22% faster than in the run of 07eca84. The total moves that much with the
-machine's state, and the aim is not met with a margin in either run.
+same decks ran some 22% faster than in the run of 07eca84. The clean-clone run of revision
+d3e3527 an hour later, with one more noise analysis in the model deck, took 183.2, and its link,
+linkres and offset runs 137.2 against 110.5. The total moves that much with the machine's state,
+and the aim is not met in any of these runs.
 
 The link's cost is per time point. In a hand run of the tt deck of revision 59a3413 (extracted
 core) the wake and calibration to 210 ns took 25 of 496 CPU-s, and the 51 ns of carrier took
@@ -524,8 +526,7 @@ Decision noise taken at the limiter output
   comparators, behind its preamplifier, whose 3.2 GHz bandwidth at fast (against 4.5 GHz at the
   limiter output) takes out more noise than the preamplifier adds. Fix: the noise is taken at the
   preamplifier's output and referred by the gain from the detector output to there: 0.390, 0.334
-  and 0.463 mV (development run of the model bench at the three corners). The same seeds then
-  give 10^-7.8 at worst.
+  and 0.463 mV (clean-clone run of revision d3e3527). The same seeds then give 10^-7.8 at worst.
 
 Faults that did not move the model
   A half-area input coupling capacitor was the first model fault. It moved the tank's peak to

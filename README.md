@@ -22,7 +22,7 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 ## Results
 
 Unless a row says otherwise, every figure comes from one clean-clone run of `.ci/run` (which runs
-`make test`) on revision 7387ceb (2026-12-21), with the core extracted from its layout
+`make test`) on revision d3e3527 (2026-12-21), with the core extracted from its layout
 (capacitance only) in every bench, link included, and every other block from its schematic with
 estimated wire loads. The datasheet (doc/datasheet.rst) holds the full table with minimum,
 typical and maximum of every row, generated from the same run. Worst means the worst over the
@@ -43,7 +43,7 @@ corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast is 
 | Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 and 0 | RTL | met |
 | Setup and hold slack at slow and fast, 5% derate (logic_setup_slack, logic_hold_slack) | 0 ns | | 0.25 and 0.11 ns | routed logic | met |
 | Violations after detailed routing (logic_route) | 0 | | 0 | routed logic | met |
-| Input for a bit-error ratio of 1e-12 (sensitivity), estimate from .noise | 15 mV, stretch | tt | 31.1 mV (threshold code 5) | model | unmet |
+| Input for a bit-error ratio of 1e-12 (sensitivity), estimate from .noise | 15 mV, stretch | tt | 28.2 mV (default threshold code 4) | model | unmet |
 | Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | extracted core | met |
 
 The project's own rows, from the design reviews and the block budgets:
@@ -66,15 +66,16 @@ The project's own rows, from the design reviews and the block budgets:
 | Thin oxide at wake, en toggling and iref late (lv_oxide) | 1.32 V | 1.263 V worst | startup, extracted | met |
 | Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.995 tt, 0.995 slow, 0.996 fast | noise, extracted | met |
 | Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.401 and 0.359 mV, landed -0.021 and +0.021 mV from the boundary | offset, extracted | met |
-| Model bit-error ratio at 30 mV, default threshold (model_ber_30mv) | 10^-6 | 10^-10.6 tt, 10^-11.2 slow, 10^-8.2 fast | model | met |
-| Link with each offset seed's residual and one level (link_with_residual, `make link-residual`) | 100 ps, 10^-6 | jitter 38.1 ps worst; bit-error ratio 10^-5.97 at fast seed 14, 1 of 40 over | model on the offset seeds | missed, pending |
+| Model bit-error ratio at 30 mV, default threshold (model_ber_30mv) | 10^-6 | 10^-14.2 tt, 10^-15.4 slow, 10^-10.7 fast | model | met |
+| Link with each offset seed's residual and one level (link_with_residual, `make link-residual`) | 100 ps, 10^-6 | jitter 38.1 ps worst, bit-error ratio 10^-7.8 worst (fast seed 14) | model on the offset seeds | met |
 
 The model (doc/model.rst) takes its parameters from its own block runs at each corner and
-matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.46 dB. At 30 mV
-it gives Q = 6.46 for the zero level and 7.51 for the one level at tt (5.56 and 8.22 at fast). The
-zero level's noise, 0.46 mV rms at tt and 0.54 mV at fast against the 3 mV step, floors the
-bit-error ratio near 10^-10.6 at tt whatever the input, so the sensitivity stretch row is out of
-reach without gain ahead of the detector.
+matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.46 dB. The
+decision noise, taken at the c2c preamplifier's output and referred to the detector output, is
+0.39 mV rms at tt and 0.46 mV at fast against the 3 mV step, so at 30 mV the zero level's Q is
+7.63 and the one level's 8.87 at tt (6.52 and 9.65 at fast). The input for 1e-12 is 28.2 mV at
+tt. At 15 mV the one level is about 1.6 mV, under any step that the zero level's noise allows,
+so the sensitivity stretch row is out of reach without gain ahead of the detector.
 
 The square-law pytest (`tests/test_square_law.py`) finds the detector 10.06% under
 R_L I_0 V_in^2 / (8 V_T^2) at 2 mV at tt, against its 10%. It stays in as a listed miss (pending
@@ -86,28 +87,28 @@ the link with a residual at ss_hot and t at ff_cold failed.
 
 ### CPU time
 
-The clean-clone `.ci/run` of revision 7387ceb with an empty HOME took 153.3 CPU-minutes (GNU
-time, 9131 s user plus 67 s system; 28.0 minutes on 8 cores) against the aim of 150, and passed
+The clean-clone `.ci/run` of revision d3e3527 with an empty HOME took 183.2 CPU-minutes (GNU
+time, 10916 s user plus 76 s system; 31.2 minutes on 8 cores) against the aim of 150, and passed
 (SIGNOFF OPEN for the receiver, every miss on the pending list; SIGNOFF PASS for the drawn core).
-Each ngspice run is single-threaded, and the table sums each run's wall time in that run, which
-stands for its CPU time.
+The run of revision 7387ceb an hour earlier, with the same benches but for one noise analysis
+fewer in the model deck, took 153.3. Each ngspice run is single-threaded, and the table sums
+each run's wall time in the run of d3e3527, which stands for its CPU time.
 
 | Part | Runs | CPU minutes | Note |
 |---|---|---|---|
-| pytest | 167 tests | 4.5 | the sizing tables, the square law, the model and the benches' own tests |
-| offset | 42 | 46.8 | 20 seeds at slow and fast, two planted cases at tt |
-| link | 6 | 36.0 | 2.5 and 3.2 Gb/s at three corners |
-| linkres | 4 | 27.7 | slow and fast at +1.5 and -1.5 mV |
-| startup, c2c, dacmm | 3, 3, 40 | 5.7, 4.7, 4.1 | |
-| model, noise | 3, 3 | 3.8, 2.1 | the noise bench runs the model at tt for the sensitivity |
-| flow | 1 | 2.4 | OpenROAD-flow-scripts on naktu_cal, one thread |
-| dac, sleep, ac, bias | 3, 1, 3, 3 | 1.8, 1.3, 0.6, 0.5 | |
-| planted faults, naktu_core.toml, build | | about 9 | the faults' reruns (the model fault at three corners); DRC, LVS, extraction and the core bench; Verilator, Yosys and the layout |
+| pytest | 167 tests | 3.8 | the sizing tables, the square law, the model and the benches' own tests |
+| offset | 42 | 58.4 | 20 seeds at slow and fast, two planted cases at tt; 1.18 to 2.03 a sample |
+| link | 6 | 44.8 | 2.5 and 3.2 Gb/s at three corners; 6.8 to 8.2 a run |
+| linkres | 4 | 34.0 | slow and fast at +1.5 and -1.5 mV; 8.0 to 8.7 a run |
+| startup, c2c, dacmm | 3, 3, 40 | 6.6, 5.4, 5.2 | |
+| model, noise | 3, 3 | 4.3, 2.3 | the noise bench runs the model at tt for the sensitivity |
+| flow | 1 | 3.0 | OpenROAD-flow-scripts on naktu_cal, one thread |
+| dac, sleep, ac, bias | 3, 1, 3, 3 | 2.0, 1.3, 0.6, 0.4 | |
+| planted faults, naktu_core.toml, build | | about 11 | the faults' reruns (the model fault at three corners); DRC, LVS, extraction and the core bench; Verilator, Yosys and the layout |
 
-In the clean-clone run of revision 07eca84 the same link, linkres and offset runs took 141.7
-CPU-minutes against 110.5 here, with the analog circuits and their decks unchanged, so the total
-moves by tens of minutes from one run to the next on this machine. The link and offset runs
-are most of it; doc/failures.rst (CPU time) has the three rounds of
+The link, linkres and offset runs took 137.2 CPU-minutes here and 110.5 in the run of 7387ceb,
+with the same decks and circuits, so the total moves by some 20% from one run to the next on
+this machine. Those runs are most of it; doc/failures.rst (CPU time) has the three rounds of
 attempts to shorten them (pending `link_cpu`, `offset_cpu`, `ci_cpu`).
 
 Figures not yet met, and every part of the specification not built yet, stand in
@@ -161,3 +162,7 @@ NumPy for the model, matplotlib for the plots).
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest checks; `tests/cases/` holds inputs the project writes itself, `tests/faults/` the planted faults |
 | `doc/` | The datasheet, block notes, the model, the design review, the design failures, and `doc/plots/` with the scripts behind the datasheet's plots and table |
+
+## Release state
+
+RELEASE_TEXT
