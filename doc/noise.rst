@@ -11,7 +11,10 @@ The bench
 ---------
 
 ``benches/noise.sp`` holds the whole analog front end (``naktu_afe``) awake and searching at code
-32, with no carrier and 50 ohm to ground at each input. The logic's lines are held at their
+32, with no carrier and 50 ohm to ground at each input. The noise bench runs it through
+``model/bench.py noise``, which joins it to the corner's header and cells, prints its figures and
+the contributors below, and at tt also runs the chain model for the sensitivity estimate
+(doc/model.rst). The logic's lines are held at their
 levels by sources. The sparse solver is used, because KLU breaks ``.noise`` in this ngspice.
 
 Three analyses share one operating point:
