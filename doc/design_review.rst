@@ -84,8 +84,11 @@ case below has the test or run that shows it, or stands on the pending list in
    * - DR-9
      - At 15 mV the one level is 1.5 mV, so the 1e-12 sensitivity stretch row is out of reach.
      - moderate
-     - None to the design. The model will estimate it with every noise source.
-     - Pending (``noise_model``): the noise command is not built yet.
+     - None to the design. The model estimates it with every noise source.
+     - The noise bench (``model/bench.py noise``) prints sensitivity_mv and the Q of both levels
+       at 30 mV at tt: 28.2 mV, Q 7.63 and 8.87 (clean-clone run of revision d3e3527). The
+       stretch row stays unmet and printed, and ``sensitivity_stretch`` in ``signoff/pending``
+       gives the reason.
    * - R-1
      - Each search bit is one sample of data. With 0.4 mV rms at the detector, a part whose null
        sits 0.8 mV from a code boundary loses its MSB in one wake of about 44, and ends 1.55 mV off.
