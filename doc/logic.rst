@@ -271,7 +271,12 @@ Clock gate enable, hold                0.21 ns           enable_sync[1] to the g
 These are from a worktree run of 5b41080, both as ``bash flow/flow.sh`` and as
 ``signoff sim signoff/naktu.toml flow``, which met logic_setup_slack, logic_hold_slack and
 logic_route. The clean-clone CI run of revision d3e3527 printed the same three figures, in 3.0
-CPU-minutes. The worst setup path is an output. The clock reaches code_stored[5] 0.92 ns after the
+CPU-minutes. In that run's stdcell netlist (``build/logic/naktu_cal.spice``, from
+``rtl/synth.tcl``) the clocks were read pin by pin against the kit's subcircuits: en drives an
+``sg13g2_inv_1`` into input A of the ``sg13g2_or2_1`` with clk on B, the OR's output clocks the
+four synchroniser flops (reset by en) and the ``sg13g2_lgcp_1`` on its CLK pin, the gate's GATE is
+enable_sync[1], and its GCLK clocks the 18 sequencer flops, whose reset is en AND enable_sync[1]
+from an ``sg13g2_and2_1``. The worst setup path is an output. The clock reaches code_stored[5] 0.92 ns after the
 edge at the slow corner and trim[5] leaves at 1.55 ns, against 1.80 ns once the uncertainty is
 taken off. The routed block has 22 flops, the clock gate, 13 clock buffers and 34 repair buffers,
 a cell area of 2705 um2 at 45% utilisation in a die of 115 by 115 um. One run took 186 s user

@@ -109,3 +109,17 @@ edges. So the model, at 75 ps peak to peak, already falls short at the limiter o
 stages come out of saturation more slowly on one edge than a pole and a tanh do, and the c2c
 adds about as much again. The model's jitter with a residual is therefore an underestimate, and
 the linkres bench stays the measure of the jitter_residual row.
+
+Read at review
+--------------
+
+The transient deck's waveform at slow, where the detector node and the stages are slowest
+(``model_tran.txt`` of the clean-clone run of revision d3e3527), was read against the averaging
+windows. The detector output has settled to within 0.01 mV of each level before its 0.15 ns
+window opens. The limiter output has not quite: at 20 mV it still rises by about 0.5% across the
+window, which moves the transistors' conversion gain by under 0.1 dB against the row's 1 dB.
+On the ramp the whole chain lags, and the limiter output at a given detector output differs by
+up to 0.1 V between the rising and falling legs where the transfer is steepest. Each stage alone
+shows 1 to 3% of its span, and the stage fits take both legs, so the lag averages out of them
+(the fitted gains lie within 5% of the ``.ac`` gains at tt). A longer ramp would take it out
+altogether, at about 1 CPU-s a nanosecond.
