@@ -121,5 +121,5 @@ window, which moves the transistors' conversion gain by under 0.1 dB against the
 On the ramp the whole chain lags, and the limiter output at a given detector output differs by
 up to 0.1 V between the rising and falling legs where the transfer is steepest. Each stage alone
 shows 1 to 3% of its span, and the stage fits take both legs, so the lag averages out of them
-(the fitted gains lie within 5% of the ``.ac`` gains at tt). A slower ramp would shrink it; none
+(the fitted gains lie 3 to 5% over the ``.ac`` gains at tt). A slower ramp would shrink it; none
 was tried.
