@@ -536,3 +536,18 @@ Faults that did not move the model
   in the patched copy, and a crash catches nothing. The kept fault doubles the DAC reference
   diode, which halves the threshold step: 10^-3.6, 10^-4.3 and 10^-2.9 at tt, slow and fast in a
   patched copy, with the noise still taken at the limiter output.
+
+Logic through the flow
+----------------------
+
+Clock gate on the free-running clock
+  The kit's latch-based gate placed straight on clk, with en as its enable, read 2.198 uA in the
+  sleep bench at fast against 2 uA, because its latch switches at every clock edge in
+  power-down. Fix: the synchronisers run on clk OR NOT en, held high in power-down, and the gate
+  sits behind them, opened by the synchronised en (0.862 uA at fast in the clean-clone run of
+  revision d3e3527). doc/logic.rst has the details.
+
+Final report hung on a clock-tree dummy load
+  With the tree builder's dummy loads the flow's final report stopped while it drew the clock
+  image, on a dummy load with no output net. Fix: no dummy loads, and the flow script ends any
+  tool that runs past 30 minutes as a failure.

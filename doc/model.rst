@@ -99,7 +99,7 @@ Comparison with the transistors
 
 In the clean-clone run of revision d3e3527 (model against the extracted core) the conversion gain
 at 20 mV agrees within 0.43, 0.11 and 0.46 dB at tt, slow and fast, and the
-detector's level at 20 mV within 0.5% (the datasheet has the model's other figures). At 30 mV and
+detector's level at 20 mV within 0.6% (the datasheet has the model's other figures). At 30 mV and
 no residual the model's limiter-output jitter is 8.0 ps at tt, where the link bench measures
 7.8 ps at the data output. With a residual of 1.5 mV either way it gives 18 to 75 ps at the
 limiter output over the three corners, where the linkres bench measures 34 to 284 ps at the data
