@@ -91,7 +91,8 @@ The clean-clone `.ci/run` of revision d3e3527 with an empty HOME took 183.2 CPU-
 time, 10916 s user plus 76 s system; 31.2 minutes on 8 cores) against the aim of 150, and passed
 (SIGNOFF OPEN for the receiver, every miss on the pending list; SIGNOFF PASS for the drawn core).
 The run of revision 7387ceb an hour earlier, with the same benches but for one noise analysis
-fewer in the model deck, took 153.3. Each ngspice run is single-threaded, and the table sums
+fewer in the model deck, took 153.3, and a third clean-clone run, of revision 7b3c6bf (the same
+code, documents changed), 184.7 (11005 s user plus 76 s system, 30.9 minutes), green as well. Each ngspice run is single-threaded, and the table sums
 each run's wall time in the run of d3e3527, which stands for its CPU time.
 
 | Part | Runs | CPU minutes | Note |
