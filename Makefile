@@ -32,12 +32,14 @@ link-halfstep: build
 	  | tee $(BUILD)/halfstep.log
 	$(PYTHON) benches/halfstep.py $(BUILD)/halfstep.log
 
-# each block's shortest bench at the crossed corners, and the link there with a residual offset
+# each block's shortest bench at the crossed corners, the model where the one level is least, and
+# the link with a residual offset at ss_hot and ff_cold
 CROSSED := ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
-# Both commands run even if the first reports a failure, and the target fails after them.
+# Every command runs even if one before it reports a failure, and the target fails after them.
 crossings: build
 	@status=0; \
 	$(SIGNOFF) sim corners/crossings.toml bias dac c2c ac --corner $(CROSSED) --samples 0 || status=1; \
+	$(SIGNOFF) sim corners/crossings.toml model --corner ss_hot || status=1; \
 	$(SIGNOFF) sim corners/crossings.toml linkres --corner ss_hot,ff_cold \
 	  --at gbps=2.5 --at vin_mv=30 --at residual_mv=1.5,-1.5 || status=1; \
 	exit $$status

@@ -188,3 +188,75 @@ RR-5. Figures below are from the runs that the README's results table names.
        ``benches/link.inc`` and checked against half the step; selft=0 only on units whose
        dissipation makes no difference, with the reason beside them.
      - ``make link-halfstep``; the README's table of each bench's CPU minutes.
+
+Review of the decision margin
+-----------------------------
+
+After the first release missed its residual-offset rows, the plan gained two paragraphs (the
+decision margin and the limits of use) and was reviewed once more, by calculation from the kit's
+model cards and dc runs on copies. Its findings are PR-1 to PR-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - PR-1
+     - Gain cannot remove the linear part of the residual skew. Up to stage 1 the chain is linear
+       at 30 mV (at most 9 mV at stage 1's input against 2V_T of 44 to 62 mV), so with the
+       threshold at t = 0.75 of the one level the rise-fall skew is the 25 to 75% time of that
+       path's step response: 38.5 ps for a 35 ps detector pole alone, about 50 ps with stage 1,
+       and 79 to 152 ps at ss, 85 C (t = 0.905).
+     - critical
+     - The skew is split in two: the linear path's 25 to 75% time up to stage 1, which only a
+       shorter detector time constant shortens, and what the limiter and the c2c add, which
+       gain removes. A residual row that still misses may be shown out of reach with this
+       calculation.
+     - ``ac`` prints ``det_2575_ps`` and ``o1_2575_ps`` (the step response of the collectors'
+       current at the detector output and at o1) at every corner; ``linkres`` at slow and fast
+       with +1.5 and -1.5 mV (rows ``jitter_residual`` and ``bit_errors_residual``);
+       ``make crossings`` runs ``linkres`` at ss_hot and ff_cold.
+   * - PR-2
+     - The gain is hardest at 85 C. A switched stage driven by a switched stage keeps
+       V_CE = V_BE - I_T R, so V_CE of at least 0.4 V caps I_T R near 0.38 V and the stage gain
+       near 4.9 at 85 C against 8.6 at -20 C. Tails that do not fall when cold would lose a third
+       of a three-stage chain's gain at 85 C, and the c2c preamplifier gives about 1 at ss, 85 C.
+     - critical
+     - PTAT tails kept, swings tapered along the chain, and gain inside the c2c that fits a
+       1.14 V vddl. The chain's gain and bandwidth are printed at slow, fast and ss, 85 C.
+     - ``ac`` prints ``chain_gain`` and ``chain_bw_ghz`` (detector output to the c2c
+       comparators' inputs) at every corner, and at the crossed corners in ``make crossings``;
+       ``link`` prints the least limiter V_CE (row ``limiter_vce``).
+   * - PR-3
+     - A noise floor taken with no residual on the zero level alone hides the worst case. At
+       r = -1.5 mV the zero level's Q is 1.5/0.427 = 3.5, about 2e-4, and at ss, 85 C the one
+       level's Q is 4.6 with no residual. A bit-error ratio of 1e-12 over the residual range needs
+       a decision noise of 0.213 mV or less.
+     - serious
+     - No 1e-12 row at 30 mV. The datasheet states the model's bit-error ratio with no residual,
+       with each seed's residual and at the residual bound, and says that 1e-12 for every part
+       needs gain ahead of the detector.
+     - ``make link-residual`` (the model on each offset seed's residual and one level); the
+       model at the residual bound, in the datasheet.
+   * - PR-4
+     - More detector current makes the zero level worse. At fast, shot and load noise are 7.07 of
+       the 7.42 nV/sqrt(Hz) at the detector output, and doubling I_0 at the same R_L takes the
+       density to 9.5 nV/sqrt(Hz) and the zero level's Q from 6.5 to 5.1.
+     - moderate
+     - A lower R_L with more units at the same R_L I_0, adding units rather than current per unit
+       because of the square-law bar.
+     - ``noise`` at every corner (row ``noise_load_thermal`` and the printed noise at the
+       detector output); ``tests/test_square_law.py``.
+   * - PR-5
+     - The CPU rows would hold back a release on figures that depend on the machine's load, while
+       the heavier link runs of the release add to them.
+     - serious
+     - The real gate is CI within 100 minutes of wall time on two cores (``taskset -c 0,1``).
+       New sweeps go into make targets outside CI, and the CPU rows may be shown out of reach
+       under the same terms as the others.
+     - ``.ci/run`` under ``taskset -c 0,1`` and GNU time, with its wall time and CPU minutes in
+       the README.

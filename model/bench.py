@@ -221,6 +221,8 @@ def figures(model, runs, folder):
         ("q_zero_30mv", q_zero),
         ("q_one_30mv", q_one),
         ("log10_ber_30mv", log10_ber(model.bit_error_ratio(emf))),
+        ("log10_ber_30mv_residual_plus", log10_ber(model.bit_error_ratio(emf, 1.5e-3))),
+        ("log10_ber_30mv_residual_minus", log10_ber(model.bit_error_ratio(emf, -1.5e-3))),
         ("log10_ber_floor", log10_ber(0.5 * chain.q_function(model.step / model.noise.zero_rms))),
     ]
     residuals = [0.0, 1.5e-3, -1.5e-3]

@@ -118,6 +118,19 @@ def test_sensitivity_is_none_where_the_zero_level_alone_misses():
     assert emf is not None and 0.01 < emf < 0.1
 
 
+def test_residual_moves_the_threshold_up_from_the_zero_level():
+    model = small_chain(step=3e-3, zero_rms=0.4e-3)
+    sigma_one = model.noise.one_rms(model.detector, model.base_peak(30e-3))
+    q_zero, q_one = model.q_factors(30e-3)
+    plus_zero, plus_one = model.q_factors(30e-3, residual=1.5e-3)
+    assert q_zero == pytest.approx(3e-3 / 0.4e-3, rel=1e-12)
+    assert plus_zero - q_zero == pytest.approx(1.5e-3 / 0.4e-3, rel=1e-9)
+    assert q_one - plus_one == pytest.approx(1.5e-3 / sigma_one, rel=1e-9)
+    minus = model.bit_error_ratio(30e-3, residual=-1.5e-3)
+    assert minus == pytest.approx(0.5 * (chain.q_function(1.5e-3 / 0.4e-3)
+                                         + chain.q_function(q_one + 1.5e-3 / sigma_one)), rel=1e-9)
+
+
 def test_jitter_grows_with_residual_either_way():
     model = small_chain()
     model.step = model.one_level(30e-3) / 2
