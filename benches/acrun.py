@@ -9,12 +9,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.tables import TableError, read_figures  # noqa: E402
+
 WAKE = ROOT / "benches" / "ac_wake.sp"
 AC = ROOT / "benches" / "ac.sp"
 FIGURES = ["base_ratio_min", "base_ratio_max", "base_ratio_50g", "rload_ohm", "tau_eff_ps", "limiter_gain",
            "tau_chain_ps", "chain_gain", "chain_bw_ghz", "det_step_mv", "det_2575_ps", "o1_2575_ps"]
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|[Tt]imestep too small|failed!$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 # only plain hierarchical node names are given nodesets; device-internal and extracted odd names
 # are left to the solver
 PLAIN_NODE = re.compile(r"^[a-z_][a-z0-9_.]*$")
@@ -79,21 +82,6 @@ def nodesets(voltages):
             if PLAIN_NODE.match(name) and name != "0"]
 
 
-def read_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{match[1]} = {match[2]!r} is not a number")
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise BenchError(f"the ac run printed no {', '.join(missing)}")
-    return found
-
-
 def ac_bench(folder):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -105,7 +93,10 @@ def ac_bench(folder):
         raise BenchError(f"the wake left only {len(seeds)} nodes to seed")
     text = run(compose(AC, header, netlist, folder / "ac.sp", ["* operating point seeded from the wake", *seeds]),
                folder)
-    figures = read_figures(text, FIGURES)
+    try:
+        figures = read_figures(text, FIGURES)
+    except TableError as error:
+        raise BenchError(f"ac run: {error}")
     figures["seeded_nodes"] = len(seeds)
     return figures
 

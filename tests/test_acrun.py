@@ -98,9 +98,8 @@ def test_odd_and_internal_names_get_no_nodeset():
     assert lines == [".nodeset v(detp)=1.4"]
 
 
-def test_a_figure_the_run_did_not_print_fails():
+def test_a_bench_without_its_corner_files_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(acrun.BenchError):
-        acrun.read_figures("tau_eff_ps = 28.8\n", ["tau_eff_ps", "chain_gain"])
-    with pytest.raises(acrun.BenchError):
-        acrun.read_figures("tau_eff_ps = nan\n", ["tau_eff_ps"])
-    assert acrun.read_figures("x = 1\ntau_eff_ps = 28.8\n", ["tau_eff_ps"]) == {"tau_eff_ps": 28.8}
+        acrun.ac_bench(tmp_path)
