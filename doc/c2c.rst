@@ -11,9 +11,10 @@ Data path
 
 The signal passes four parts:
 
-1. A preamplifier, an sg13_hv nMOS pair (w=8u l=0.45u) with 1.33 kohm rppd loads to vddl and a
-   300 uA tail. Its gates take stage 3's own common mode, and its drains (0.8 to 1.26 V) sit
-   below the gates, so the pair stays on hv oxide and everything after it sees vddl levels only.
+1. A preamplifier, an npn13G2 pair (one Nx = 1 unit a side) with 1 kohm rppd loads to vddl and
+   a 300 uA tail, and 14 fF of MIM between its outputs. A level shift ahead of it (see
+   Preamplifier) puts its bases 0.2 V under stage 3, so its collectors (0.84 to 1.26 V) have room
+   on vddl and everything after it sees vddl levels only.
 2. Two mirror-load sg13_lv comparators of opposite sense (150 uA each). One alone gives unequal
    rise and fall, because its mirror side is slower.
 3. Two inverter paths, cross-coupled by weak inverters at each node, so each data edge is the
@@ -22,12 +23,103 @@ The signal passes four parts:
    float.
 4. A NAND with run and an inverter that drives data into 20 fF.
 
-All bias comes from ``ic2c`` (20 uA from iref) through one hv mirror. The input pair's gates
-are ``inp`` and ``inn``, behind 200 ohm rppd gate stoppers.
+All bias comes from ``ic2c`` (20 uA from iref) through one hv mirror. The pair's bases are
+``inp`` and ``inn``, each 10 kohm of rppd below its stage-3 output, with a 216 fF MIM capacitor
+across the resistor and an hv sink of 20 uA (a copy of the reference) below it.
 
 In power-down a pass gate shorts inp to inn (see Input clamp). It follows en, as the limiter
 headers do, so it never loads a powered stage 3. Data is held low by the gating until run. No
 sg13_lv gate ever connects to a vcc-domain net.
+
+Preamplifier
+------------
+
+At 30 mV and the default step, a residual of +1.5 mV leaves 1.0 mV between the threshold and the
+one level at slow and 0.47 mV at ss, 85 C (see the plan's Decision margin). The limiter turns
+1 mV into about 130 mV at o3, less than its full swing, and the comparators behind the
+preamplifier need about 390 ps at slow even on a full step, a delay that grows as their input
+gets smaller and slower. The first release's preamplifier, an hv nMOS pair, had a gain of 1.1 at
+slow and 0.84 at ss, 85 C, and the c2c then made most of the rise-fall skew added after o1. An
+npn13G2 pair on the same 300 uA gives 3.0 to 4.2.
+
+The pair's bases can't take stage 3's own common mode. At fast the higher base sits at about
+1.55 V and the common emitter 0.78 V below it, so a collector 0.3 V under the 1.26 V vddl would
+keep only 0.2 V. Each input therefore goes through a level shift, 20 uA from an hv sink through
+10 kohm of rppd, which takes 0.2 V off, with a 216 fF MIM capacitor across the resistor to carry
+the edges. The sinks load stage 3 with 20 uA, which takes 10 mV off its V_CE. The shift is a
+compromise between the tail and the pair. A larger one starves the tail at slow, where its drain
+already sits at 0.23 V and it gives about 240 uA at balance instead of 300 uA, and a smaller one
+takes V_CE from the pair at fast and at ss, 85 C.
+
+The comparators decide on the noise at the preamplifier's output (see Noise at the detector
+output), so its bandwidth sets the decision noise. Without the 14 fF between its outputs the
+HBT pair took the decision noise at tt from 0.391 to 0.439 mV rms and the model's sensitivity
+from 28.2 to 30.7 mV (noise bench, schematic runs of this branch and of a copy). With 14 fF the
+decision noise is 0.384 mV and the sensitivity 28.1 mV, and the jitter at slow with +1.5 mV went
+from 155.0 to 160.2 ps. 28 fF would give 0.341 mV at 170.1 ps. At fast the model bench puts the
+decision noise at 0.453 mV, against 0.463 mV with the hv pair (model bench at fast, this branch
+and a copy with the first release's c2c). At tt the model still matches the transistors'
+conversion gain at 20 mV within 0.49 dB (row model_gain).
+
+Gain and -3 dB bandwidth, from an ac run of the analog blocks (schematic core) at the trip, with
+the detector output driven by a current into detp (exploration deck, not committed):
+
+===============================================  =====  =====  ========
+Figure (ac at the trip, schematic)               slow   fast   ss, 85 C
+===============================================  =====  =====  ========
+Preamplifier gain, hv nMOS pair                  1.12   -      0.84
+Preamplifier gain, HBT pair                      4.16   3.36   2.99
+Preamplifier -3 dB, hv nMOS pair (GHz)           3.08   -      3.69
+Preamplifier -3 dB, HBT pair and 14 fF (GHz)     2.36   3.13   2.70
+detp-detn to o3p-o3n, gain                       130.3  185.8  128.3
+detp-detn to o3p-o3n, -3 dB (GHz)                3.65   5.12   3.48
+detp-detn to outp-outn, gain, hv nMOS pair       146    -      108
+detp-detn to outp-outn, gain, HBT pair           542    623    383
+detp-detn to outp-outn, -3 dB, hv pair (GHz)     2.01   -      2.12
+detp-detn to outp-outn, -3 dB, HBT pair (GHz)    1.90   2.55   2.03
+===============================================  =====  =====  ========
+
+The deck found no operating point at fast with the hv pair. The limiter's part does not change
+with the preamplifier, except for the lighter load on o3.
+
+Through the link, extracted core, with the threshold moved by the residual (linkres, worktree runs
+of this branch, against the landed clean-clone figures):
+
+=====================================  =============  ===========
+Figure (linkres, 30 mV, 2.5 Gb/s)      first release  this branch
+=====================================  =============  ===========
+Jitter, slow, +1.5 mV (ps)             284.4          160.2
+Jitter, slow, -1.5 mV (ps)             118.5          74.9
+Jitter, fast, +1.5 mV (ps)             33.6           24.2
+Jitter, fast, -1.5 mV (ps)             116.4          85.3
+Bit errors, each of the four                          0
+Least limiter V_CE (V)                                0.514
+=====================================  =============  ===========
+
+Without the residual the link gives 7.4, 38.0 and 30.5 ps of jitter at tt, slow and fast, no
+bit errors, a least limiter V_CE of 0.550 V at fast, ready at 143.4 ns and 5.16 mW of active
+power at tt (link, extracted core, worktree run of this branch).
+
+At ss, 85 C with +1.5 mV (crossings configuration, same branch) the link loses 17 bits, against
+33 in the first release, with 348.6 ps of jitter. Its 0.47 mV of overdrive is under half of the
+slow corner's.
+
+Split by node at slow with +1.5 mV (same run, mean latency of each sense read from the run's
+link data), rising edges lag falling ones by 84 ps at o1,
+107 ps at o3 and 142 ps at data, against 84, 110 and 225 ps in the first release. The c2c now adds
+35 ps and stages 2 and 3 add 23 ps, but the part up to o1, which is linear at 30 mV and which no
+gain after it changes, already takes 84 ps of the 100 ps row at this corner. The row at slow with
++1.5 mV needs a faster detector node and stage 1 (the linear path of Decision margin), not more
+gain here.
+
+Other changes were tried at slow with +1.5 mV, and none was kept. In linkres runs of copies of this
+branch (before the 14 fF), a single unit a side in stage 2 gave 163.7 ps, the same with stage 2
+on 500 ohm and the preamplifier on twice the current and half the load 190.2 ps, a 0.15 V shift
+with the c2c's mirror at half the current density 160.6 ps, and the same with 1.2 kohm loads
+160.3 ps, against 155.0 ps. In the exploration deck, twice the current in stages 2 and 3 on half the load
+and 20% larger loads in both moved the skew at data by +7 and +2 ps. Half-size cross-coupling
+inverters in the c2c took 8 ps off the skew at data in the deck but gave 36.4 ps of edge mismatch
+at fast in the c2c bench, against the 20 ps row.
 
 Averaged decision
 -----------------
@@ -80,9 +172,9 @@ Input clamp
 
 In power-down the limiter's headers and tails are off, so only junction leakage sets the stage-3
 outputs. The first cut clamped inp and inn to vss while run was low, which held the input pair off
-until the chain was biased. Since the input pair is sg13_hv and the clamp follows en, its job is
-only to keep the pair's gates from floating apart in power-down, so that the pair sits balanced
-with no tail current while run holds data low.
+until the chain was biased. Since the clamp follows en, its job is only to keep the pair's bases
+from floating apart in power-down, so that the pair sits balanced with no tail current while run
+holds data low.
 
 A clamp to vss, however, closed a path from vcc through R_L and the neutralising units of stages
 1, 2 and 3, each a collector-base junction forward-biased from a higher input to a lower output,
@@ -94,14 +186,16 @@ The clamp is therefore a pass gate between inp and inn: an hv nMOS on enb and an
 either supply, so the junction chain carries only what the stage-3 nodes leak. The nMOS passes the
 low levels (the c2c bench holds the inputs at 0 V in power-down) and the pMOS the high ones. With
 en high the nMOS is off and the pMOS gate sits about 0.3 V below the higher input. There the pMOS
-leaks about 1 nA at fast with the full 0.3 V swing across it (a dc sweep of the device alone), a
-negligible load beside stage 3's 500 ohm.
+leaks about 1 nA at fast with the full 0.3 V swing across it (a dc sweep of the device alone),
+which puts 10 uV across the 10 kohm of the level shift.
 
 In the sleep bench at fast the inputs now settle together at 0.51 V (within 0.1 nV of each other),
 with the stage-3 outputs and their load supply, and the input pair's drains stay at vddl with no
 tail current (a copy of the sleep deck at fast with the c2c's nodes printed, revision 231245a, not
 committed). The receiver's power-down current at fast fell from 1.99 to 0.92 uA (see Power-down
-current with a 0.7% margin in the design failures).
+current with a 0.7% margin in the design failures). With the HBT preamplifier, whose sinks and
+tail share ic2c and so carry nothing in power-down, the sleep bench at fast reads 0.862 uA (vcc
+0.025 uA, vddl 0.837 uA, worktree run of branch lim).
 
 Ports
 -----
@@ -136,33 +230,38 @@ at 50 ns. While searching, the input steps up at 55 ns and down at 65 ns, then c
 2.5 Gb/s (+-0.3 V differential, 30 ps edges) starts at 100 ns with data loaded by 20 fF. Delays
 run from the input's zero crossing to data at vddl/2, averaged over three edges of each sense.
 
-From the worktree run of revision 231245a, with the pass-gate clamp (the c2c bench holds no core,
-so the core's extraction does not reach it):
+From the worktree run of branch lim, with the HBT preamplifier and its 14 fF (the c2c bench holds
+no core, so the core's extraction does not reach it):
 
 =====================================  =====  =====  =====
 Figure (c2c bench, schematic)          tt     slow   fast
 =====================================  =====  =====  =====
-Rising delay (ps)                      324.1  392.1  277.6
-Falling delay (ps)                     322.5  375.5  293.9
-Edge mismatch (ps)                     1.7    16.6   16.4
+Rising delay (ps)                      321.7  399.6  265.0
+Falling delay (ps)                     322.5  386.6  282.5
+Edge mismatch (ps)                     0.9    12.9   17.5
 Data while run low (V)                 0.000  0.000  0.000
-Largest lv oxide (V)                   1.259  1.243  1.308
-Decision delay, input up (ns)          3.45   4.45   2.84
-Decision delay, input down (ns)        3.20   3.92   2.72
+Largest lv oxide (V)                   1.258  1.243  1.308
+Decision delay, input up (ns)          3.45   4.45   2.83
+Decision delay, input down (ns)        3.20   3.93   2.71
 Decision checks failed                 0      0      0
 Schmitt thresholds (of vddl)           0.485  0.465  0.490
                                        0.513  0.534  0.506
-Stage-3 load between en and run (uA)   0.08   0.07   0.11
+Stage-3 load between en and run (uA)   37.8   37.8   37.5
 Power-down current (nA)                -169   -269   2298
-Active power (mW)                      0.85   0.74   0.98
+Active power (mW)                      0.87   0.77   1.00
 =====================================  =====  =====  =====
+
+The stage-3 load is now the level shift's two sinks, which run once ic2c is up. The power-down
+figure did not move (2297.9 nA at fast with either preamplifier). The hv pair's
+worktree run of revision 231245a gave 324.1, 392.1 and 277.6 ps rising, 322.5, 375.5 and
+293.9 ps falling, 1.7, 16.6 and 16.4 ps of mismatch and 0.08 to 0.11 uA of stage-3 load.
 
 The full run of revision 9dded0a, with the clamp to vss, gave the same figures except for delays
 0.2 to 0.3 ps shorter (323.9, 391.9 and 277.3 ps rising, 322.2, 375.3 and 293.7 ps falling) and
 an edge mismatch of 16.3 ps at fast. The pass gate puts one more junction on each input, the
 likely cause.
 
-The power-down figure is printed by the bench and judged by no row. In both runs it came out
+The power-down figure is printed by the bench and judged by no row. In every run it came out
 negative at tt and slow and at 2.3 uA at fast, where the c2c's development runs had given 2 to
 80 nA; the cause was not looked into. The receiver's power-down current is the sleep bench's
 (0.92 uA from both supplies at fast, 0.89 uA of it from vddl, worktree run of revision 231245a,
@@ -179,8 +278,8 @@ chain from the preamplifier on plus the average. The search leaves the whole cha
 the row c2c_decision_delay keeps 4 ns of it for the DAC and the limiter.
 
 Active power is taken from vddl and vcc over the data run and includes the 20 uA of ic2c. The
-stage-3 load is the current that the c2c takes from the stage-3 outputs between en and run,
-where the first cut's clamp pulled them toward vss. These are schematic runs without mismatch.
+stage-3 load is the current that the c2c takes from the stage-3 outputs between en and run, the
+level shift's sinks today and the first cut's clamp toward vss before. These are schematic runs without mismatch.
 
 Offset bench
 ------------

@@ -8,10 +8,15 @@ XTAIL1 tail ic2c vss vss sg13_hv_nmos w=30u l=1u ng=15 as=5.4p ad=5.1p ps=60.7u 
 XTAIL2 tail2 ic2c vss vss sg13_hv_nmos w=15u l=1u ng=8 as=2.8p ad=2.6p ps=30.9u pd=27.4u ; x7.5, 150 uA a comparator
 XTAIL3 tail3 ic2c vss vss sg13_hv_nmos w=15u l=1u ng=8 as=2.8p ad=2.6p ps=30.9u pd=27.4u
 
-* gate stoppers
-* They give the input pair's gates their own nets, so the clamp sits on inp and inn.
-XRGP o3p inp vss rppd w=1u l=0.5u
-XRGN o3n inn vss rppd w=1u l=0.5u
+* level shift
+* The pair's bases sit 0.2 V under stage 3, which leaves its collectors room on vddl. The sinks
+* draw only 20 uA, so stage 3 loses 10 mV of V_CE, and the caps carry the edges past the 10 kohm.
+XRSP o3p inp vss rppd w=0.5u l=19.3u ; 10 kohm, 0.2 V at 20 uA
+XRSN o3n inn vss rppd w=0.5u l=19.3u
+XCSP o3p inp cap_cmim w=12u l=12u ; 216 fF, large beside the pair's base
+XCSN o3n inn cap_cmim w=12u l=12u
+XSINKP inp ic2c vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA, a copy of the reference
+XSINKN inn ic2c vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input clamp, on in power-down only
 * A pass gate between inp and inn, so the clamp has no path to vss. Clamping to vss drew about
@@ -21,11 +26,14 @@ XCLP inp en inn vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XEN en enb vddl vss naktu_c2c_inv wn=0.15u wp=0.3u ; small beside the clamp gates, so en's edge does not kick enb past vddl
 XRUN run runb vddl vss naktu_c2c_inv wn=2u wp=4u ; holds runb against the kick from cmpxb
 
-* preamplifier: hv pair at stage 3 common mode, drains near vddl
-XM1 outn inp tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=1.36p ps=11.1u pd=8.38u ; hv oxide, because the gates sit at 1.28 to 1.43 V
-XM2 outp inn tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=1.36p ps=11.1u pd=8.38u
-XRLP vddl outp vss rppd w=1u l=4.9u ; 1.33 kohm, 0.4 V swing at 300 uA
-XRLN vddl outn vss rppd w=1u l=4.9u
+* preamplifier, an HBT pair on vddl
+* An hv nMOS pair at these levels gives a gain near 1 at slow and at ss, 85 C, and the comparators
+* then add most of the rise-fall skew at the worst residual. The pair gives 3 to 4.2.
+XQPA outn inp tail vss npn13G2 Nx=1 ; one unit a side, two would cost a quarter of the bandwidth for 12% more gain
+XQPB outp inn tail vss npn13G2 Nx=1
+XRLP vddl outp vss rppd w=1u l=3.61u ; 1 kohm, 0.3 V swing at 300 uA, which keeps V_CE near 0.4 V at fast
+XRLN vddl outn vss rppd w=1u l=3.61u
+XCPRE outp outn cap_cmim w=3u l=3u ; 14 fF, holds the decision noise at tt to the hv pair's 0.39 mV rms
 
 * second stage, two mirror-load comparators of opposite sense
 * The two single-ended paths are cross-coupled down to the gating, so that each data edge is the
