@@ -49,7 +49,8 @@ keep only 0.2 V. Each input therefore goes through a level shift, 20 uA from an 
 the edges. The sinks load stage 3 with 20 uA, which takes 10 mV off its V_CE. The shift is a
 compromise between the tail and the pair. A larger one starves the tail at slow, where its drain
 already sits at 0.23 V and it gives about 240 uA at balance instead of 300 uA, and a smaller one
-takes V_CE from the pair at fast and at ss, 85 C.
+takes V_CE from the pair at fast and at ss, 85 C. Over a data run at 30 mV the pair keeps at
+least 0.41 V of V_CE at fast and 0.47 V at ss, 85 C (exploration deck below, transient).
 
 The comparators decide on the noise at the preamplifier's output (see Noise at the detector
 output), so its bandwidth sets the decision noise. Without the 14 fF between its outputs the
