@@ -26,8 +26,8 @@ XQN coln idet 0 0 npn13G2 Nx=1 m=20 mm_ok=0
 * cascodes and loads as in the core
 XQCP detp vcc colp 0 npn13G2 Nx=1 m=2 mm_ok=0
 XQCN detn vcc coln 0 npn13G2 Nx=1 m=2 mm_ok=0
-XRLP vcc detp 0 rppd w=2u l=3.13u
-XRLN vcc detn 0 rppd w=2u l=3.13u
+XRLP vcc detp 0 rppd w=2u l=2.82u
+XRLN vcc detn 0 rppd w=2u l=2.82u
 XCWP colp 0 cparasitic c=8f
 XCWN coln 0 cparasitic c=8f
 XCDP detp 0 cparasitic c=6f

@@ -43,7 +43,7 @@ Cready ready 0 5f
 * A current into detp of residual/R_L raises the trip by residual_mv at the detector output. R_L
 * is read from a copy of the load resistor at the run's corner.
 Vrl rlp 0 1
-XRLcopy rlp rln 0 rppd w=2u l=3.13u
+XRLcopy rlp rln 0 rppd w=2u l=2.82u
 Vrlsense rln 0 0
 Bres 0 detp I = residual_mv*1m*i(Vrlsense)*min(max(v(ready)/vddl, 0), 1)
 

@@ -21,11 +21,11 @@ from the GDS of this revision.
 Floorplan
 ---------
 
-The block's area is 7630.9 µm² (signoff's figure). From the bottom up it holds:
+The block's area is 9115.8 µm² (signoff's figure). From the bottom up it holds:
 
 - the stage-1 tail: thirteen sg13_hv nMOS (4 µm by 1 µm), the itl1 diode in the middle and six
   mirror units either side, on a tapped vss rail;
-- the array: 10 by 10 npn13G2 units at a pitch of 7.2 µm by 7.6 µm, whose outer ring of 36
+- the array: 10 rows of 12 npn13G2 units at a pitch of 7.2 µm by 7.6 µm, whose outer ring of 40
   units carries no signal;
 - the collector buses colp, idet and coln (Metal4);
 - the cascode row, X cp cp cn cn X, with the outer two tied off like the edge units;
@@ -33,27 +33,31 @@ The block's area is 7630.9 µm² (signoff's figure). From the bottom up it holds
   by 4.9 µm, also as two bars) outside them, lifted 1.2 µm, and the vcc and vh1 rails on their
   far ends.
 
-Each R_L (439 Ω, 2 µm by 3.13 µm) is drawn as two 1 µm bars in parallel, so that the two loads
+Each R_L (399 Ω, 2 µm by 2.82 µm) is drawn as two 1 µm bars in parallel, so that the two loads
 can be interleaved. LVS merges the parallel bars back into one device of the schematic's size.
 
 Common centroid
 ---------------
 
-The inner 8 by 8 units are placed as below, top row first. R is the reference diode, A and B are
+The inner 8 by 10 units are placed as below, top row first. R is the reference diode, A and B are
 the main units on bp and bn, D is the dummy, a and b are the stage-1 units on detp and detn, and
 p and q the units that neutralise stage 1's collector-base capacitance (base and emitter on
-detp or detn, collector on the opposite stage-1 output).
+detp or detn, collector on the opposite stage-1 output). X is tied off like the edge ring.
 
 ::
 
-    D A R D D R B D
-    R A A D D B B R
-    D A A R R B B D
-    R D p a b q D R
-    R D q b a p D R
-    D A A R R B B D
-    R A A D D B B R
-    D A R D D R B D
+    X A A R D D R B B X
+    R A A D R R D B B R
+    D A A D D D D B B D
+    R D X p a b q X D R
+    R D X q b a p X D R
+    D A A D D D D B B D
+    R A A D R R D B B R
+    X A A R D D R B B X
+
+The 80 places hold twelve main units a side, 24 dummy, 16 reference and eight stage-1 units,
+which leaves eight places. They are tied off, four beside the stage-1 block and four in the
+corners, so that every group stays point-symmetric and each phase keeps to its two columns.
 
 Every group is point-symmetric about the centre of the array, so its centroid is the centre.
 For the main pair this holds for A and B together, which is the group whose current the dummy
@@ -102,9 +106,9 @@ corners tt, slow and fast. No locked limits file exists for this block, so the r
 corners are the configuration's own. The corners are copied from the receiver's limits.
 
 LVS compares the drawn core with ``spice/naktu_core.spice``, which holds no estimated wire
-loads: the extraction gives them. The 36 edge units and the two tied-off cascode-row units have
-all terminals on vss, so LVS drops them, and the extracted netlist keeps them (38 npn13G2 that
-carry nothing but still cost each simulation their device evaluation). The extracted units carry
+loads: the extraction gives them. The 40 edge units, the eight X units and the two tied-off
+cascode-row units have all terminals on vss, so LVS drops them, and the extracted netlist keeps
+them (50 npn13G2 that carry nothing but still cost each simulation their device evaluation). The extracted units carry
 no selft, so every core unit simulates with self-heating on, where the schematic turns it off for
 the units whose dissipation makes no difference.
 
@@ -123,16 +127,16 @@ to detp. LVS catches it as both loads off in width (3 µm on detp, 1 µm on detn
 Results
 -------
 
-From ``signoff run signoff/naktu_core.toml`` in the full run of revision 9dded0a (SIGNOFF PASS):
+From ``signoff run signoff/naktu_core.toml`` in a worktree run of this branch (SIGNOFF PASS):
 
 ==========================  ==================================================================
 Check                       Result
 ==========================  ==================================================================
 DRC (KLayout, main and      no violation; density rules not run (not a finished tile),
 extra rules)                antenna rules not run
-LVS                         every device and port matches
-Area                        7630.9 µm²
-Wiring capacitance          232.4 fF in all, capacitance only
+LVS                         82 devices and 13 ports match
+Area                        9115.8 µm²
+Wiring capacitance          252.5 fF in all, capacitance only
 Planted fault               caught by LVS
 ==========================  ==================================================================
 
@@ -142,58 +146,63 @@ Wiring capacitance of each net in that run's extracted netlist, to ground and ev
 =======  ========  ===========================================================
 Net      fF        Largest parts
 =======  ========  ===========================================================
-bp       11.8      9.6 to vss, 1.0 to colp, 0.5 to coln
-bn       11.6      9.6 to vss, 1.1 to colp, 0.5 to idet
-colp     41.3      21.6 to vss, 12.4 to idet, 2.9 to coln
-coln     50.8      26.0 to vss, 17.7 to idet, 2.9 to colp
+bp       13.2      11.3 to vss, 1.3 to colp, 0.5 to coln
+bn       12.9      11.4 to vss, 1.3 to colp, 0.2 to idet
+colp     45.8      27.8 to vss, 11.0 to idet, 2.9 to coln
+coln     61.9      31.4 to vss, 22.6 to idet, 2.9 to colp
 detp     13.2      4.9 to vss, 1.9 to detn, 1.4 to e1
-detn     12.9      5.0 to vss, 1.9 to detp, 1.5 to o1n
-o1p      11.7      4.2 to vss, 2.4 to o1n, 1.2 to detp
-o1n      11.8      3.9 to vss, 2.4 to o1p, 1.5 to detn
+detn     12.7      5.1 to vss, 1.9 to detp, 1.5 to o1n
+o1p      11.9      4.6 to vss, 2.4 to o1n, 1.2 to detp
+o1n      11.9      4.3 to vss, 2.4 to o1p, 1.5 to detn
 e1       17.2      9.2 to vss, 2.2 to itl1, 1.4 to detp
-idet     80.7      44.5 to vss, 17.7 to coln, 12.4 to colp
+idet     85.2      46.2 to vss, 22.6 to coln, 11.0 to colp
 =======  ========  ===========================================================
 
-coln carries more than colp because the dummy's 20 units spread over more columns than the main
+coln carries more than colp because the dummy's 24 units spread over more columns than the main
 pair's. colp is the cascodes' emitter node, and its wiring sets part of the detector's second pole
-(see the design failures, Detector time constant).
+(see the design failures, Detector time constant). Both grew by 4.5 and 11 fF over the 8 by 8
+array, mostly in the longer buses.
 
-The core bench (``core.sp``) on the extracted core, with ``naktu_input`` (7 µm coupling
-capacitors, 6 pH of feed a side), in the same run; row ``core_one_level``, 4.8 to 7.9 mV:
+The core bench (``core.sp``) on the extracted core, with ``naktu_input`` (14 µm coupling
+capacitors, 22 pH of feed a side), in the same run; row ``core_one_level``, 4.8 to 7.9 mV:
 
 ======  ==================  ====================
 Corner  One level           Base / EMF
 ======  ==================  ====================
-tt      6.23 mV             0.939
-slow    5.36 mV             0.869
-fast    7.11 mV             1.012
+tt      6.35 mV             0.909
+slow    5.60 mV             0.851
+fast    6.87 mV             0.951
 ======  ==================  ====================
+
+The 8 by 8 array with ten units a side gave 6.23, 5.36 and 7.11 mV (full run of revision
+9dded0a), so the fast level now sits 23% over the slow one instead of 33%.
 
 Feed inductance
 ---------------
 
-``naktu_input`` holds 6 pH a side for the drawn base wiring. Each half of a spine is 26.6 µm of
-Metal5, 1 µm wide and 0.49 µm thick, which by the usual straight-bar formula
-L = 0.2 l (ln(2l/(w + t)) + 0.5) nH (l in mm) is 21.7 pH, or 0.82 pH/µm. The units tap the
-spine at 11.4, 19.0 and 26.6 µm from the feed point (two, two and one a half), so the current
-that reaches the far taps is small and the spine acts as 7.2 µm of line, 5.9 pH. The ten stubs
-and via stacks (about 2.6 pH each) add 0.3 pH in parallel. The wire from the input network to
-the middle of the spine belongs to the level above and is not counted.
+``naktu_input`` holds 22 pH a side between the tank and the bases: 6 pH for the drawn spine and
+16 pH for the line that the level above draws from the tank terminal to the middle of the spine.
+Each half of a spine is 26.6 µm of Metal5, 1 µm wide and 0.49 µm thick, which by the usual
+straight-bar formula L = 0.2 l (ln(2l/(w + t)) + 0.5) nH (l in mm) is 21.7 pH, or 0.82 pH/µm.
+The units tap the spine at 11.4, 19.0 and 26.6 µm from the feed point (two at each). The far
+tap has one unit more than in the ten-unit array, which adds about half a pH, so we keep 6 pH.
+The same formula gives 16 pH for a 21 µm line.
 
-``make feed-sweep`` reruns ac at three corners and the link at tt with 3 and 9 pH, each in a
-copy of the project (revision 9dded0a, extracted core):
+The feed is now part of the match, so the '1' level depends on it more than it did at 6 pH, when
+half and one and a half times the estimate moved the level by 2.0% (``make feed-sweep``, revision
+9dded0a). ac runs of the extracted core with the input network alone, made by hand on this
+branch and not committed, give the least base ratio over the band at tt, slow and fast:
 
-========  ====================  ==========  =============================================
-Feed      Base / EMF, least       tau at      link at tt: base / EMF, one level, t, jitter,
-a side    over band, tt slow      slow (ps)   bit errors
-          fast
-========  ====================  ==========  =============================================
-3 pH      0.917  0.845  0.993   35.53       0.940, 6.26 mV, 0.480, 9.2 ps, 0
-6 pH      0.926  0.852  1.004   35.53       0.949, 6.39 mV, 0.470, 7.1 ps, 0
-9 pH      0.934  0.858  1.014   35.53       0.958, 6.51 mV, 0.461, 9.0 ps, 0
-========  ====================  ==========  =============================================
+========  ===================================
+Feed      Base / EMF, least over band
+a side    tt      slow    fast
+========  ===================================
+11 pH     0.858   0.806   0.891
+22 pH     0.903   0.839   0.950
+33 pH     0.942   0.864   1.007
+========  ===================================
 
-The 6 pH row is the full run of revision 9dded0a. Half and one and a half times the estimate
-move the '1' level by -2.0% and +2.0% and t by 0.01, and every row that held at 6 pH holds at
-both (detector_pole misses at slow at all three, by the same 0.53 ps). The feed inductance is
-not a sensitive term at this size.
+The 22 pH row agrees with the ac bench to the third digit. At 50 GHz the base ratio moves by -5.4%
+and +5.2% at tt, so the '1' level moves by about -11% and +11%, and base_amplitude still holds at
+slow with half the estimate (0.806). The feed line's length is therefore worth checking once the
+level above is drawn.

@@ -5,7 +5,7 @@ import sys
 
 # PCell name in the kit, parameters, name of the drawn cell
 CELLS = [
-    ("rppd", {"w": "1u", "l": "3.13u"}, "rppd_w1_l3p13"),    # half of R_L
+    ("rppd", {"w": "1u", "l": "2.82u"}, "rppd_w1_l2p82"),    # half of R_L
     ("rppd", {"w": "1u", "l": "4.9u"}, "rppd_w1_l4p9"),      # half a stage-1 load
     ("nmosHV", {"w": "4u", "l": "1u"}, "nmosHV_w4_l1"),      # stage-1 tail unit
 ]

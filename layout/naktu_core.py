@@ -16,23 +16,23 @@ LABEL_TYPE = 25
 VIA_SIZE, PAD = 0.19, 0.4
 TRACK_WIDTH, BUS_WIDTH, LINE_WIDTH, SPINE_WIDTH = 0.3, 0.6, 0.4, 1.0
 
-# Array of 8 x 8 units inside a ring of edge units, top row first. R is the reference diode,
+# Array of 8 x 10 units inside a ring of edge units, top row first. R is the reference diode,
 # A and B the main pair on bp and bn, D the dummy, a and b stage 1 on detp and detn, and p and q
-# the units that neutralise stage 1's collector-base capacitance.
+# the units that neutralise stage 1's collector-base capacitance. X is tied off like the edge.
 # Each phase of the main pair keeps to two columns of its own half, beside its base spine, so
 # that the 50 GHz feed stays short and away from the other nets. B mirrors A, and the main
 # pair, the dummy, the reference and stage 1 each have their centroid at the centre.
 PATTERN = [
-    "DARDDRBD",
-    "RAADDBBR",
-    "DAARRBBD",
-    "RDpabqDR",
-    "RDqbapDR",
-    "DAARRBBD",
-    "RAADDBBR",
-    "DARDDRBD",
+    "XAARDDRBBX",
+    "RAADRRDBBR",
+    "DAADDDDBBD",
+    "RDXpabqXDR",
+    "RDXqbapXDR",
+    "DAADDDDBBD",
+    "RAADRRDBBR",
+    "XAARDDRBBX",
 ]
-GROUP_SIZE = {"R": 16, "A": 10, "B": 10, "D": 20, "a": 2, "b": 2, "p": 2, "q": 2}
+GROUP_SIZE = {"R": 16, "A": 12, "B": 12, "D": 24, "a": 2, "b": 2, "p": 2, "q": 2, "X": 8}
 MIRROR = {"A": "B", "B": "A"}
 
 # collector, base and emitter nets of each kind of unit
@@ -48,13 +48,13 @@ NETS = {
 }
 
 PITCH_X, PITCH_Y = 7.2, 7.6
-GRID = len(PATTERN) + 2
+ROWS, COLUMNS = len(PATTERN) + 2, len(PATTERN[0]) + 2
 
 # unit-local x of the Metal3 column tracks, mirrored so that colp and coln match
 TRACKS = {"colp": -2.0, "idet": 0.0, "coln": 2.0}
 
 # base spines on Metal5, in grid columns (half way between the two columns of each phase)
-SPINES = {"bp": 2.5, "bn": GRID - 3.5}
+SPINES = {"bp": 2.5, "bn": COLUMNS - 3.5}
 
 # inside the kit's npn13G2 cell
 COLLECTOR_Y, BASE_Y = (1.01, 1.25), (-1.26, -1.02)
@@ -111,18 +111,18 @@ def unit_x(column):
 
 
 def unit_y(row):
-    return (GRID - 1 - row) * PITCH_Y
+    return (ROWS - 1 - row) * PITCH_Y
 
 
 def check_pattern():
     """Point symmetry puts every group's centroid at the centre; B must mirror A."""
     counts = {}
-    size = len(PATTERN)
+    rows, columns = len(PATTERN), len(PATTERN[0])
     for row, line in enumerate(PATTERN):
         for column, kind in enumerate(line):
             counts[kind] = counts.get(kind, 0) + 1
-            opposite = PATTERN[size - 1 - row][size - 1 - column]
-            mirrored = line[size - 1 - column]
+            opposite = PATTERN[rows - 1 - row][columns - 1 - column]
+            mirrored = line[columns - 1 - column]
             if opposite not in (kind, MIRROR.get(kind)) or mirrored != MIRROR.get(kind, mirrored):
                 sys.exit(f"pattern: {kind} at row {row}, column {column} breaks the symmetry")
             if kind in MIRROR and abs(column + 1 - SPINES[NETS[kind][1]]) != 0.5:
@@ -205,32 +205,32 @@ def stage_unit(cell, kind, x, y, lines):
 
 
 # PCells from kit_cells.py: body length of each load, and the tail unit
-LOADS = {"rppd_w1_l3p13": 3.13, "rppd_w1_l4p9": 4.9}
+LOADS = {"rppd_w1_l2p82": 2.82, "rppd_w1_l4p9": 4.9}
 TAIL = "nmosHV_w4_l1"
 TAIL_UNITS = 13          # the diode and twelve mirror units, 600 uA
 CONTACT = 0.28           # from a load's body to the centre of its contact row
 
 
 def draw_array(top, npn):
-    """The 10 x 10 units with their emitter rails, base spines, column tracks and buses, and the
+    """The 10 x 12 units with their emitter rails, base spines, column tracks and buses, and the
     stage-1 lines of the centre rows. Returns the collector buses and the centre rows."""
-    centre_x = unit_x(GRID - 1) / 2
+    centre_x = unit_x(COLUMNS - 1) / 2
     array_top = unit_y(0) + UNIT_TOP
-    inner = range(1, GRID - 1)
-    centre_rows = [row for row in inner if any(kind in "ab" for kind in PATTERN[row - 1])]
-    stage_columns = [c for c in inner if PATTERN[centre_rows[0] - 1][c - 1] in "abpq"]
-    vss_left, vss_right = unit_x(0) - 4.4, unit_x(GRID - 1) + 4.4
+    inner_rows, inner_columns = range(1, ROWS - 1), range(1, COLUMNS - 1)
+    centre_rows = [row for row in inner_rows if any(kind in "ab" for kind in PATTERN[row - 1])]
+    stage_columns = [c for c in inner_columns if PATTERN[centre_rows[0] - 1][c - 1] in "abpq"]
+    vss_left, vss_right = unit_x(0) - 4.4, unit_x(COLUMNS - 1) + 4.4
 
     # units
     stage_ends = {}
-    for row in range(GRID):
+    for row in range(ROWS):
         y = unit_y(row)
-        for column in range(GRID):
+        for column in range(COLUMNS):
             x = unit_x(column)
             top.add(gdstk.Reference(npn, (x, y)))
-            edge = row in (0, GRID - 1) or column in (0, GRID - 1)
+            edge = row in (0, ROWS - 1) or column in (0, COLUMNS - 1)
             kind = None if edge else PATTERN[row - 1][column - 1]
-            if kind is None:
+            if kind in (None, "X"):
                 tie_off(top, x, y)
             elif kind in "abpq":
                 lines = STAGE_LINES[centre_rows.index(row)]
@@ -247,7 +247,7 @@ def draw_array(top, npn):
             hline(top, 2, vss_left, vss_right, y, PAD)
 
     # base spines, labelled at the middle where the input network lands
-    spine_bottom, spine_top = unit_y(GRID - 2) - STUB_Y, unit_y(1) - STUB_Y
+    spine_bottom, spine_top = unit_y(ROWS - 2) - STUB_Y, unit_y(1) - STUB_Y
     for net, column in SPINES.items():
         x = unit_x(column)
         vline(top, 5, x, spine_bottom - 0.2, spine_top + 0.2, SPINE_WIDTH)
@@ -259,10 +259,10 @@ def draw_array(top, npn):
     buses = {"colp": array_top + 0.8, "idet": array_top + 1.8, "coln": array_top + 2.8}
     track_top = array_top + 3.2
     spans = {net: [] for net in TRACKS}
-    for column in inner:
+    for column in inner_columns:
         for net, offset in TRACKS.items():
             stubs = []
-            for row in inner:
+            for row in inner_rows:
                 kind = PATTERN[row - 1][column - 1]
                 if kind not in NETS or kind in "abpq":
                     continue
@@ -293,10 +293,11 @@ def draw_array(top, npn):
 def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
     """Cascodes X cp cp cn cn X above the buses, the loads above them, and the risers that
     bring detp, detn, o1p and o1n up from the centre rows."""
-    centre_x = unit_x(GRID - 1) / 2
+    centre_x = unit_x(COLUMNS - 1) / 2
     cascode_y = unit_y(0) + UNIT_TOP + 7.2
-    cascodes = {2: None, 3: "p", 4: "p", 5: "n", 6: "n", 7: None}
-    strap_left, strap_right = unit_x(2) - 4.4, unit_x(GRID - 3) + 4.4
+    first = COLUMNS // 2 - 3
+    cascodes = dict(zip(range(first, first + 6), [None, "p", "p", "n", "n", None]))
+    strap_left, strap_right = unit_x(first) - 4.4, unit_x(first + 5) + 4.4
     lines = {"detp": cascode_y + 2.2, "detn": cascode_y + 3.2, "o1": cascode_y + 4.2}
     ends = {"detp": [centre_x + RISERS["detp"]], "detn": [centre_x + RISERS["detn"]]}
     hline(top, 2, strap_left, strap_right, cascode_y - STUB_Y, PAD)
@@ -328,11 +329,11 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
     # loads: R_L in two halves a side, interleaved p n n p, stage-1 loads in two halves outside them
     resistor_y = cascode_y + 5.6
     loads = [(-7, "rppd_w1_l4p9", "o1"), (-5, "rppd_w1_l4p9", "o1"),
-             (-3, "rppd_w1_l3p13", "detp"), (-1, "rppd_w1_l3p13", "detn"),
-             (1, "rppd_w1_l3p13", "detn"), (3, "rppd_w1_l3p13", "detp"),
+             (-3, "rppd_w1_l2p82", "detp"), (-1, "rppd_w1_l2p82", "detn"),
+             (1, "rppd_w1_l2p82", "detn"), (3, "rppd_w1_l2p82", "detp"),
              (5, "rppd_w1_l4p9", "o1"), (7, "rppd_w1_l4p9", "o1")]
     # The stage-1 loads sit a little higher, so that the vh1 rail on their far ends clears vcc.
-    lift = {"rppd_w1_l3p13": 0.0, "rppd_w1_l4p9": 1.2}
+    lift = {"rppd_w1_l2p82": 0.0, "rppd_w1_l4p9": 1.2}
     for offset, name, net in loads:
         x = centre_x + offset
         y = resistor_y + lift[name]
@@ -346,7 +347,7 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
         via(top, 1, x, y + LOADS[name] + CONTACT)
 
     # supply rails on the loads' far ends, vcc strapped down to the cascode bases
-    vcc_y = resistor_y + LOADS["rppd_w1_l3p13"] + CONTACT
+    vcc_y = resistor_y + LOADS["rppd_w1_l2p82"] + CONTACT
     vh1_y = resistor_y + lift["rppd_w1_l4p9"] + LOADS["rppd_w1_l4p9"] + CONTACT
     hline(top, 2, strap_left, strap_right, vcc_y, 0.5)
     hline(top, 2, centre_x - 7.5, centre_x + 7.5, vh1_y, 0.5)
@@ -372,8 +373,8 @@ def draw_cascodes_and_loads(top, npn, pcells, buses, centre_rows):
 
 def draw_tail(top, pcells, centre_rows):
     """Mirror units either side of the diode, sources on a tapped vss rail, and the vss straps."""
-    centre_x = unit_x(GRID - 1) / 2
-    tail_y = unit_y(GRID - 1) + UNIT_BOTTOM - 6.5
+    centre_x = unit_x(COLUMNS - 1) / 2
+    tail_y = unit_y(ROWS - 1) + UNIT_BOTTOM - 6.5
     tail = [centre_x - 0.84 + (i - TAIL_UNITS // 2) * 2.6 for i in range(TAIL_UNITS)]
     for i, x in enumerate(tail):
         top.add(gdstk.Reference(pcells[TAIL], (x, tail_y)))
@@ -402,14 +403,14 @@ def draw_tail(top, pcells, centre_rows):
     while x + 0.16 < tail[-1] + 1.9:
         rect(top, CONT, x, tail_y - 0.98, x + 0.16, tail_y - 0.82)
         x += 0.4
-    vss_left, vss_right = unit_x(0) - 4.4, unit_x(GRID - 1) + 4.4
+    vss_left, vss_right = unit_x(0) - 4.4, unit_x(COLUMNS - 1) + 4.4
     hline(top, 1, vss_left, vss_right, tail_y - 0.9, PAD)
 
     # vss straps on both sides of the array
     for x in (vss_left, vss_right):
         vline(top, 2, x, tail_y - 1.1, unit_y(0) + 0.2, PAD)
         via(top, 1, x, tail_y - 0.9)
-    label(top, 2, "vss", vss_left, unit_y(GRID // 2))
+    label(top, 2, "vss", vss_left, unit_y(ROWS // 2))
 
 
 def main():

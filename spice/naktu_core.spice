@@ -25,7 +25,7 @@ XQref16 idet idet vss vss npn13G2 Nx=1 selft=0
 * main pair, collectors summed on colp
 * The emitters go straight to vss, because a shared tail would hold the sum constant and cancel
 * the envelope.
-XQma1 colp bp vss vss npn13G2 Nx=1 selft=0   ; 10.5 uA a unit keeps the square law within 9%
+XQma1 colp bp vss vss npn13G2 Nx=1 selft=0   ; 10.5 uA a unit puts the square law at its 10% bar
 XQma2 colp bp vss vss npn13G2 Nx=1 selft=0
 XQma3 colp bp vss vss npn13G2 Nx=1 selft=0
 XQma4 colp bp vss vss npn13G2 Nx=1 selft=0
@@ -35,7 +35,9 @@ XQma7 colp bp vss vss npn13G2 Nx=1 selft=0
 XQma8 colp bp vss vss npn13G2 Nx=1 selft=0
 XQma9 colp bp vss vss npn13G2 Nx=1 selft=0
 XQma10 colp bp vss vss npn13G2 Nx=1 selft=0
-XQmb1 colp bn vss vss npn13G2 Nx=1 selft=0   ; ten a side, about 60 fF that the input match absorbs
+XQma11 colp bp vss vss npn13G2 Nx=1 selft=0
+XQma12 colp bp vss vss npn13G2 Nx=1 selft=0
+XQmb1 colp bn vss vss npn13G2 Nx=1 selft=0   ; twelve a side, about 72 fF that the input match absorbs
 XQmb2 colp bn vss vss npn13G2 Nx=1 selft=0
 XQmb3 colp bn vss vss npn13G2 Nx=1 selft=0
 XQmb4 colp bn vss vss npn13G2 Nx=1 selft=0
@@ -45,6 +47,8 @@ XQmb7 colp bn vss vss npn13G2 Nx=1 selft=0
 XQmb8 colp bn vss vss npn13G2 Nx=1 selft=0
 XQmb9 colp bn vss vss npn13G2 Nx=1 selft=0
 XQmb10 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb11 colp bn vss vss npn13G2 Nx=1 selft=0
+XQmb12 colp bn vss vss npn13G2 Nx=1 selft=0
 
 * dummy, no input
 XQd1 coln idet vss vss npn13G2 Nx=1 selft=0   ; carries the main pair's quiescent 2*I_0
@@ -67,18 +71,22 @@ XQd17 coln idet vss vss npn13G2 Nx=1 selft=0
 XQd18 coln idet vss vss npn13G2 Nx=1 selft=0
 XQd19 coln idet vss vss npn13G2 Nx=1 selft=0
 XQd20 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd21 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd22 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd23 coln idet vss vss npn13G2 Nx=1 selft=0
+XQd24 coln idet vss vss npn13G2 Nx=1 selft=0
 
 * common-base cascodes
-* They keep the 20 unit collectors and the DAC off the load node. The bases sit on vcc, which
-* leaves the detector units 0.54 V of V_CE at slow and the cascodes' own V_BC under 0.2 V.
+* They keep the 24 unit collectors and the DAC off the load node. The bases sit on vcc, which
+* leaves the detector units 0.59 V of V_CE at slow and the cascodes' own V_BC under 0.2 V.
 XQcp1 detp vcc colp vss npn13G2 Nx=1 selft=0   ; I_0 a unit, 6 fF on the load node for the pair
 XQcp2 detp vcc colp vss npn13G2 Nx=1 selft=0
 XQcn1 detn vcc coln vss npn13G2 Nx=1 selft=0
 XQcn2 detn vcc coln vss npn13G2 Nx=1 selft=0
 
 * loads
-XRLp vcc detp vss rppd w=2u l=3.13u   ; 439 ohm, R_L*I_0 = 46 mV puts the 30 mV one level near 6 mV
-XRLn vcc detn vss rppd w=2u l=3.13u
+XRLp vcc detp vss rppd w=2u l=2.82u   ; 399 ohm, R_L*I_0 = 50 mV puts the 30 mV one level near 6 mV
+XRLn vcc detn vss rppd w=2u l=2.82u
 
 * limiter stage 1, two units a side
 XQs1a1 o1p detp e1 vss npn13G2 Nx=1   ; 150 uA a unit

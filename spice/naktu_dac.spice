@@ -4,7 +4,7 @@
 
 * reference, behind a replica of the switches so that it sees the sinks' drain voltage
 XRS idac vddl ref vss sg13_hv_nmos w=11u l=0.45u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
-XREF ref idac vss vss sg13_hv_nmos w=0.8u l=4u m=25 as=0.272p ad=0.272p ps=2.28u pd=2.28u   ; 25 units, 0.86 uA a unit from the bias block's 21.4 uA, 0.75 mV on 439 ohm
+XREF ref idac vss vss sg13_hv_nmos w=0.8u l=4u m=23 as=0.272p ad=0.272p ps=2.28u pd=2.28u   ; 23 units, 0.93 uA a unit from the bias block's 21.4 uA, 0.74 mV on 399 ohm
 
 * code complements
 XIT0 t0 t0b vddl vss naktu_dac_inv

@@ -1,23 +1,26 @@
 * naktu_input: coupling capacitors, tank, centre-tap decoupling and base feed of the drawn array
 .subckt naktu_input inp inn bp bn idet vss
 
-* series coupling, with the tank the L-match of the source onto the array
-* The ten units a side look like 310 ohm in parallel with 60 fF at 50 GHz, and their base
-* wiring adds 12 fF. A 74 fF series arm with the tank's shunt inductance lifts the bases to about
-* the EMF, where a large coupling capacitor left them at 0.8 of it.
-XCcp inp tp cap_cmim w=7u l=7u   ; 74 fF, 43 ohm at 50 GHz
-XCcn inn tn cap_cmim w=7u l=7u
-Xcwtp tp vss cparasitic c=3f     ; plate and wire to the tank
-Xcwtn tn vss cparasitic c=3f
+* series coupling
+* The twelve units a side and their base wiring come to about 85 fF, within a few fF of the
+* tank's resonance, so the tank alone no longer leaves an inductive arm for an L-match. The
+* feed line below steps the bases up from the tank instead, and the coupling capacitor is
+* only large enough to stay out of the way.
+XCcp inp tp cap_cmim w=14u l=14u   ; 296 fF, 11 ohm at 50 GHz
+XCcn inn tn cap_cmim w=14u l=14u
+Xcwtp tp vss cparasitic c=7f       ; bottom plate, wire to the tank and feed line
+Xcwtn tn vss cparasitic c=7f
 
 * tank across the feed points
 Xtank tp tn idet vss naktu_tank
 
-* base feed over the array
-* Magic extracts no inductance, so the wiring that spreads each phase's bases over the
-* common-centroid array is held here as a lumped estimate.
-Lfeedp tp bp 6p   ; half a Metal5 spine 1 um wide, 27 um long, tapped along its length
-Lfeedn tn bn 6p
+* base feed
+* Magic extracts no inductance, so the wiring from each tank terminal to its bases is held here
+* as a lumped estimate. The line up to the middle of the spine is part of the match and must be
+* drawn at the length given, because its inductance with the bases' capacitance lifts them above
+* the tank's swing.
+Lfeedp tp bp 22p   ; 16 pH of line (Metal5 1 um wide, 21 um long) and 6 pH of spine
+Lfeedn tn bn 22p
 
 * centre-tap decoupling
 XCvb idet vss cap_cmim w=20u l=20u   ; keeps the centre tap quiet at 50 GHz

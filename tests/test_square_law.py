@@ -16,7 +16,7 @@ CORNERS = {
     "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", vdd=1.58, temp=85),
 }
 BOLTZMANN_OVER_Q = 8.617333e-5
-UNITS = 10
+UNITS = 12
 
 
 def deck(corner):
@@ -32,6 +32,9 @@ def deck(corner):
         f"vcc vcc 0 {setting['vdd']}",
         ".option reltol=1e-5 abstol=1e-14",
     ]
+    # The reference lines start near one V_BE, because from zero the six copies' operating point
+    # can stall on a singular matrix inside the diode units.
+    lines.append(".nodeset " + " ".join(f"v(vb{index})=0.8" for index in range(len(AMPLITUDES_MV) + 1)))
     # one detector a drive level, each with its own reference diode
     probes = []
     for index, amplitude in enumerate([0] + AMPLITUDES_MV):
@@ -111,7 +114,7 @@ def report(corner, i_zero, r_load, rows):
 def test_square_law_at_typical(tmp_path):
     i_zero, r_load, rows = run("tt", tmp_path)
     report("tt", i_zero, r_load, rows)
-    assert 80e-6 < i_zero < 130e-6
+    assert 100e-6 < i_zero < 160e-6
     for amplitude, _, _, error in rows:
         assert abs(error) <= 0.10, f"{amplitude} mV is {error * 100:+.1f}% off the formula"
 
