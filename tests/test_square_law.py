@@ -105,7 +105,7 @@ def report(corner, i_zero, r_load, rows):
               f"formula {formula * 1e3:8.4f} mV  error {error * 100:+6.2f}%")
 
 
-# A listed miss: the detector sits 10.06% under the formula at 2 mV (the bar is 10%), so this case
+# A listed miss: the detector sits 10.003% under the formula at 2 mV (the bar is 10%), so this case
 # is expected to fail on its assertion and stands in signoff/pending as square_law_typical. Only an
 # assertion counts as the miss; a run that can't be made still fails. strict makes a pass fail
 # too, so that the row leaves the list once it is met.
