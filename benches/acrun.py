@@ -82,17 +82,27 @@ def nodesets(voltages):
             if PLAIN_NODE.match(name) and name != "0"]
 
 
-def ac_bench(folder):
+def corner_files():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return header, netlist
+
+
+def wake_seeds(folder, header, netlist):
+    """Nodesets from a transient wake of the active receiver, for any deck that wires naktu_afe as Xafe."""
     run(compose(WAKE, header, netlist, folder / "ac_wake.sp"), folder)
     seeds = nodesets(last_point(folder / "wake.raw"))
     if len(seeds) < 20:
         raise BenchError(f"the wake left only {len(seeds)} nodes to seed")
-    text = run(compose(AC, header, netlist, folder / "ac.sp", ["* operating point seeded from the wake", *seeds]),
-               folder)
+    return ["* operating point seeded from the wake", *seeds]
+
+
+def ac_bench(folder):
+    header, netlist = corner_files()
+    seeds = wake_seeds(folder, header, netlist)
+    text = run(compose(AC, header, netlist, folder / "ac.sp", seeds), folder)
     try:
         figures = read_figures(text, FIGURES)
     except TableError as error:

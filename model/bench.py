@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
+import acrun  # noqa: E402
 import noisemeas  # noqa: E402
 from model import chain  # noqa: E402
 from model.tables import TableError, read_table, read_figures  # noqa: E402
@@ -52,8 +53,8 @@ def core_units(netlist, collector, base):
     return names
 
 
-def compose(source, header, netlist, path):
-    """A run deck: the corner's header, the cells, the AFE wiring and the bench deck's body."""
+def compose(source, header, netlist, path, seeds=()):
+    """A run deck: the corner's header, the cells, the AFE wiring, the wake's nodesets and the bench deck's body."""
     body = source.read_text().splitlines()
     title, lines = body[0], body[1:]
     lines = [line for line in lines if not re.match(r"\s*\.include\s+\$ROOT/spice/naktu_afe\.spice", line, re.I)]
@@ -61,22 +62,24 @@ def compose(source, header, netlist, path):
     probe = " + ".join(f"@q.xafe.xcore.{name}.qnpn13g2[ic]" for name in units)
     at = next(index for index, line in enumerate(lines) if line.strip().lower() == "op")
     lines[at + 1:at + 1] = [f"let i0_branch = {probe}", "echo \"i0_branch = $&i0_branch\""]
-    path.write_text("\n".join([title, f".include {header}", f".include {netlist}", f".include {AFE}", *lines]) + "\n")
+    path.write_text("\n".join([title, f".include {header}", f".include {netlist}", f".include {AFE}", *seeds, *lines])
+                    + "\n")
     return path
 
 
-def corner_files():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    return header, netlist
+def wake_seeds(folder):
+    """The corner's header and cells, and the nodesets that a transient wake of the receiver gives."""
+    try:
+        header, netlist = acrun.corner_files()
+        return header, netlist, acrun.wake_seeds(folder, header, netlist)
+    except acrun.BenchError as error:
+        raise BenchError(str(error))
 
 
-def run_deck(source, folder, name):
+def run_deck(source, folder, name, corner):
     """Compose and run one deck in the folder; its log is NAME.log."""
-    header, netlist = corner_files()
-    path = compose(source, header, netlist, folder / f"{name}.sp")
+    header, netlist, seeds = corner
+    path = compose(source, header, netlist, folder / f"{name}.sp", seeds)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -86,9 +89,9 @@ def run_deck(source, folder, name):
     return text
 
 
-def simulate(folder):
+def simulate(folder, corner):
     for deck, source in DECKS.items():
-        run_deck(source, folder, f"model_{deck}")
+        run_deck(source, folder, f"model_{deck}", corner)
 
 
 def one_pole(freq, response):
@@ -265,7 +268,7 @@ def sensitivity_figures(model):
 
 
 def model_bench(folder):
-    simulate(folder)
+    simulate(folder, wake_seeds(folder))
     runs = read_runs(folder)
     model = build_chain(runs)
     return figures(model, runs, folder)
@@ -273,14 +276,15 @@ def model_bench(folder):
 
 def noise_bench(folder, sensitivity_at):
     """The noise bench: .noise of the front end, its contributors, and at one corner the sensitivity."""
-    text = run_deck(NOISE_DECK, folder, "run")
+    corner = wake_seeds(folder)
+    text = run_deck(NOISE_DECK, folder, "run", corner)
     out = list(read_figures(text, NOISE_FIGURES).items())
     try:
         out += noisemeas.measure(str(folder))
     except noisemeas.MeasureError as error:
         raise BenchError(str(error))
     if os.environ.get("SIGNOFF_CORNER") == sensitivity_at:
-        simulate(folder)
+        simulate(folder, corner)
         model = build_chain(read_runs(folder))
         out += sensitivity_figures(model)
     return out
