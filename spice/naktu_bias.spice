@@ -97,35 +97,45 @@ xkick pg kick vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xoff_pg pg enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff_vb vb enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* PTAT relay to the output gate line po
+* PTAT relay to the gate lines po and pf
 xrelay nd pg vcc vcc sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 21 uA, M1's size for matching
 xnd nd nd vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; long, for matching
 xnm po nd vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 42 uA into the po diode
 xpd po po vcc vcc sg13_hv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u   ; 0.15 V overdrive leaves itl headroom at slow
+xnf pf nd vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 42 uA into the pf diode
+xpf pf pf vcc vcc sg13_hv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u   ; 1 um at about 0.37 V overdrive, so the flat copies match to about 1%
 xoff_nd nd enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff_po po enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_pf pf enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc_po po vss cparasitic c=10f
+xc_pf pf vss cparasitic c=5f
 
 * PTAT outputs
 xp_itl1 itl1_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
 xp_itl itl_m po vcc vcc sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u   ; 50 uA at 0.4 V VDS
 
-* flat current, V_BE/R plus dV_BE/R over rppd
+* flat currents, V_BE/R plus a PTAT share over rppd
 * A V_BE across a resistor needs a follower that does not fit under 1.43 V when cold, so the
 * resistor current is taken by difference. vbe gets a PTAT current, and a copy of what its own
 * diode keeps is subtracted from a larger PTAT current at the flat and idac nodes.
-xp_vbe vbe po vcc vcc sg13_hv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u   ; 21 uA, 1.4 V_BE/R at 27 C so the diode keeps current when cold
-xq_vbe1 vbe vbe vss vss npn13G2 Nx=1 selft=0
+* The subtraction magnifies the threshold errors of the PTAT copies, so they hang on pf, a 1 um
+* diode at a higher overdrive than po can afford.
+xp_vbe vbe pf vcc vcc sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; 21 uA, 1.4 V_BE/R at 27 C so the diode keeps current when cold
+xq_vbe1 vbe vbe vss vss npn13G2 Nx=1 selft=0   ; six units a side, more would slow vbe past the settling budget
 xq_vbe2 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq_vbe3 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq_vbe4 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq_vbe5 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq_vbe6 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xr_vbe vbe vss vss rppd w=0.5u l=86u b=0   ; 15 uA of V_BE/R at 27 C
-xp_flat flat po vcc vcc sg13_hv_pmos w=34.5u l=0.5u ng=3 as=8.28p ad=8.28p ps=47.44u pd=47.44u   ; the PTAT share is set by its excess over xp_vbe
+xp_flat flat pf vcc vcc sg13_hv_pmos w=21.5u l=1u ng=3 as=5.16p ad=5.16p ps=30.11u pd=30.11u   ; a larger PTAT share than xp_idac, so the flat node rises with T
 xq_sub1 flat vbe vss vss npn13G2 Nx=1 selft=0   ; copies of the vbe diode, as many units
 xq_sub2 flat vbe vss vss npn13G2 Nx=1 selft=0
 xq_sub3 flat vbe vss vss npn13G2 Nx=1 selft=0
 xq_sub4 flat vbe vss vss npn13G2 Nx=1 selft=0
-xq_flat1 flat flat vss vss npn13G2 Nx=1 selft=0   ; 22 uA at every temperature, 2.8 uA a unit
+xq_sub5 flat vbe vss vss npn13G2 Nx=1 selft=0
+xq_sub6 flat vbe vss vss npn13G2 Nx=1 selft=0
+xq_flat1 flat flat vss vss npn13G2 Nx=1 selft=0   ; 31 uA at 27 C, 2 uA a unit
 xq_flat2 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat3 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat4 flat flat vss vss npn13G2 Nx=1 selft=0
@@ -133,19 +143,31 @@ xq_flat5 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat6 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat7 flat flat vss vss npn13G2 Nx=1 selft=0
 xq_flat8 flat flat vss vss npn13G2 Nx=1 selft=0
-xp_idac idac_m po vcc vcc sg13_hv_pmos w=33.7u l=0.5u ng=3 as=8.088p ad=8.088p ps=46.37u pd=46.37u   ; 0.8 um under xp_flat, a smaller PTAT share that lifts the slow step against the fast one
+xq_flat9 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat10 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat11 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat12 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat13 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat14 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat15 flat flat vss vss npn13G2 Nx=1 selft=0
+xq_flat16 flat flat vss vss npn13G2 Nx=1 selft=0
+xp_idac idac_m pf vcc vcc sg13_hv_pmos w=15.8u l=1u ng=2 as=5.372p ad=3.002p ps=32.96u pd=16.56u   ; the PTAT share that keeps idac R_L flat
 xq_dac1 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac2 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac3 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xq_dac4 idac_m vbe vss vss npn13G2 Nx=1 selft=0
+xq_dac5 idac_m vbe vss vss npn13G2 Nx=1 selft=0
+xq_dac6 idac_m vbe vss vss npn13G2 Nx=1 selft=0
 xoff_idac idac_m enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the DAC's sinks would otherwise leak while their gate line decays
 
 * translinear cell, idet = I_ptat^2 / I_flat
 * The loop xq_flat, xq_sense, xq_det, xq1 sets J_flat J_det = J_sense J_q1, and xq1 is the core's
 * own diode at 4 I_ptat. xn_emit holds xq_sense at its PTAT collector current, in triode with emit
-* at V_T ln 4 (30 to 43 mV), because a stacked loop would need two V_BE under 1.43 V.
+* at V_T ln 6, because a stacked loop would need two V_BE under 1.43 V.
+* I_flat rises with temperature, so idet grows a little slower than T^2 and the one level at fast
+* comes down against slow.
 xp_sense sense pg vcc vcc sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; half of M1, 10.5 uA PTAT
-xq_sense1 sense flat emit vss npn13G2 Nx=1 selft=0   ; 0.66 uA a unit, a quarter of the flat density
+xq_sense1 sense flat emit vss npn13G2 Nx=1 selft=0   ; 0.33 uA a unit, a sixth of the flat density
 xq_sense2 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense3 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense4 sense flat emit vss npn13G2 Nx=1 selft=0
@@ -161,6 +183,22 @@ xq_sense13 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense14 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense15 sense flat emit vss npn13G2 Nx=1 selft=0
 xq_sense16 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense17 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense18 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense19 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense20 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense21 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense22 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense23 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense24 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense25 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense26 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense27 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense28 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense29 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense30 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense31 sense flat emit vss npn13G2 Nx=1 selft=0
+xq_sense32 sense flat emit vss npn13G2 Nx=1 selft=0
 xn_emit emit sense vss vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; wide, so xp_sense keeps 0.5 V of VDS at slow
 xoff_sense sense enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc_sense sense vss cparasitic c=5f
@@ -181,7 +219,7 @@ xq_det14 pdet vb emit vss npn13G2 Nx=1 selft=0
 xq_det15 pdet vb emit vss npn13G2 Nx=1 selft=0
 xq_det16 pdet vb emit vss npn13G2 Nx=1 selft=0
 xpdet pdet pdet vcc vcc sg13_hv_pmos w=12.5u l=0.5u as=4.25p ad=4.25p ps=25.68u pd=25.68u
-xp_idet idet_m pdet vcc vcc sg13_hv_pmos w=104u l=0.5u ng=8 as=23.66p ad=19.76p ps=133.64u pd=107.04u   ; 8.3 x pdet, 168 uA
+xp_idet idet_m pdet vcc vcc sg13_hv_pmos w=144u l=0.5u ng=8 as=32.76p ad=27.36p ps=183.6u pd=147u   ; 11.5 x pdet, 167 uA
 xoff_pdet pdet enh vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc_pdet pdet vss cparasitic c=5f
 
