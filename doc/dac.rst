@@ -106,21 +106,21 @@ Capacitance on coln (fF)       21.9   22.5   21.4
 Power-down current (nA)        9.7    9.2    15.5
 =============================  =====  =====  =====  ==================================
 
-The bias block and the reference have changed since that run: a 1 µm pg mirror, xp_idac at
-33.7 µm and a 25-unit reference (see the bias block and the design failures, DAC step over
-mismatch). A worktree run of revision f82c0f2 (dac bench at tt, slow and fast) gives a mean step
-of 0.749, 0.719 and 0.758 mV, a carry error of 0.016, 0.050 and 0.013 mV, a largest step error
-of 0.072, 0.156 and 0.051 mV and a span of 47.2, 45.3 and 47.8 mV. The capacitances and the
-power-down current moved by less than 1%. Over the 20 seeds of that revision dacmm gives 0.676
-to 0.775 mV at slow and 0.685 to 0.832 mV at fast, with one seed of 40 outside the row, and a
-carry error of 0.219 mV at most (``signoff sim signoff/naktu.toml dacmm --corner slow,fast
---samples 20``).
+The bias block and the reference have changed since that run: a 1 µm pg mirror, the flat
+copies on a 1 µm gate line of their own with six-unit V_BE diodes, and a 25-unit reference (see
+the bias block, Flat current). A worktree run of revision 1dbc864 (dac bench at tt, slow and fast)
+gives a mean step of 0.748, 0.721 and 0.754 mV, a carry error of 0.016, 0.050 and 0.013 mV, a
+largest step error of 0.072, 0.157 and 0.050 mV and a span of 47.1, 45.4 and 47.5 mV. The
+capacitances moved by about 1% at most, and the power-down current read 8.7, 9.1 and 15.5 nA. Over
+the 20 seeds of that revision dacmm gives 0.695 to 0.748 mV at slow (σ 0.016 mV) and 0.711 to
+0.810 mV at fast (σ 0.025 mV), all 40 inside the row, and a carry error of 0.227 mV at most
+(``signoff sim signoff/naktu.toml dacmm --corner slow,fast --samples 20``).
 
-The steps track the load resistor through the bias block's flat current. Over the corners they
-stay inside the dac_step row (0.675 to 0.825 mV), and the step at slow is the lowest. Over the
-mismatch seeds the mean step still leaves the row at fast (dac_step_mismatch, pending). The
-spread is mostly the bias block's idac (see its notes), and the attempts to narrow it and to
-centre the slow step are in the design failures.
+The steps track the load resistor through the bias block's flat current. Over the corners and
+over the mismatch seeds they stay inside the dac_step row (0.675 to 0.825 mV), and the step at
+slow is the lowest. The spread over the seeds is mostly the bias block's idac. Its largest term
+at fast is the area mismatch of the V_BE diode's units, which the settling budget keeps at six
+a side (see the bias block, Mismatch).
 
 The nominal step errors are not mismatch. The sinks' switching kicks the idac line, which then
 recovers over a few nanoseconds, and 10 ns after a code change x is still a few hundredths of a
