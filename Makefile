@@ -47,13 +47,13 @@ crossings: build
 # the input network with the feed inductance of the base wiring at half and at one and a half
 # times its estimate: ac at three corners and the link at tt, each in a copy of the project
 # Every run is made and printed before the target returns a miss or a failure.
-FEED := 3p 9p
+FEED := 11p 33p
 feed-sweep: build
 	@status=0; for feed in $(FEED); do \
 	  copy=$(BUILD)/feed/$$feed; rm -rf $$copy; mkdir -p $$copy/build; \
 	  git ls-files -z | xargs -0 cp --parents -t $$copy; \
 	  cp -r $(BUILD)/cosim $(BUILD)/gds $$copy/build/; \
-	  sed -i -E "s/^(Lfeed[pn] \S+ \S+) 6p/\1 $$feed/" $$copy/spice/naktu_input.spice; \
+	  sed -i -E "s/^(Lfeed[pn] \S+ \S+) 22p/\1 $$feed/" $$copy/spice/naktu_input.spice; \
 	  grep -q "^Lfeedp .* $$feed" $$copy/spice/naktu_input.spice || { echo "feed $$feed not set"; exit 1; }; \
 	  echo "== feed $$feed a side"; \
 	  (cd $$copy && $(SIGNOFF) sim signoff/naktu.toml ac --corner tt,slow,fast) || status=1; \

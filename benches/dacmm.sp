@@ -20,8 +20,8 @@ XCHDR hdrb 0 cparasitic c=100f
 * Each group is one device with m, because only its total current matters here, and the bench's
 * npn units draw no mismatch, so that they add no offset to dac_zero_mv.
 XQREF idet idet 0 0 npn13G2 Nx=1 m=16 mm_ok=0
-XQP colp idet 0 0 npn13G2 Nx=1 m=20 mm_ok=0
-XQN coln idet 0 0 npn13G2 Nx=1 m=20 mm_ok=0
+XQP colp idet 0 0 npn13G2 Nx=1 m=24 mm_ok=0
+XQN coln idet 0 0 npn13G2 Nx=1 m=24 mm_ok=0
 
 * cascodes and loads as in the core
 XQCP detp vcc colp 0 npn13G2 Nx=1 m=2 mm_ok=0
