@@ -1,6 +1,7 @@
 naktu-ook link: wake, calibration and one PRBS7 period of 50 GHz OOK
 .param residual_mv=0
-* trtol 20 moved the one level by 1% against trtol 1 on the first cut's deck
-.option xtrtol=20
+* At fast, trtol 20 stopped the wake 12 ns after en with 'timestep too small' in a unit of
+* the extracted core or the bias core's diode; 10 runs through it.
+.option xtrtol=10
 .include $ROOT/benches/link.inc
 .end

@@ -102,8 +102,10 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 * longer broke the step every 100 ps, in stage 3 as it followed a DAC step of the search (fast
 * seed 3, where 4, 3 and gear all ran to the same residual within 0.001 mV). rshunt keeps the
 * solver from stalling at wake. KLU is safe here because the run starts from zero and has no
-* operating point, which is where it failed on the whole receiver.
-.option method=trap reltol=1e-4 rshunt=1e12 xtrtol=3 klu
+* operating point, which is where it failed on the whole receiver. reltol 5e-5 carries two fast
+* seeds through the wake, where at 1e-4 they stopped 27 ns into the run in a stage-3 or bias unit;
+* trtol 1 and gear carried them too, to the same residual within 0.001 mV.
+.option method=trap reltol=5e-5 rshunt=1e12 xtrtol=3 klu
 .save v(data) v(ready) v(run) v(search) v(detp) v(detn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 

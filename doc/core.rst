@@ -70,9 +70,12 @@ more of the load noise into the limiter band. At tt the schematic core gives 6.5
 The extracted run at tt stopped in the model's operating point (see the design failures), and
 the schematic carries no wiring to narrow the band, so the two tt figures do not compare well.
 
-The detector current is PTAT squared over rppd (the bias block's translinear cell), so R_L I_0
-grows as T^2 and the one level R_L I_0 V_b^2 / (8 V_T^2) stays flat over temperature and over
-the resistor corners. R_L I_0 is 50 mV at 27 C and about 71 mV at 85 C.
+The detector current comes from the bias block's translinear cell over rppd, so R_L I_0 follows
+the resistor corners and grows with temperature. A pure T^2 law would hold the one level
+R_L I_0 V_b^2 / (8 V_T^2) flat over temperature, but the fast corner's higher base ratio then
+puts its one level about 40% over the slow one's. The cell is therefore tilted to about T^1.73
+(idet R_L (T0/T)^2 reads 77.0 mV at slow and 71.3 mV at fast, bias block document), which
+lifts the cold one level and lowers the hot one. R_L I_0 is 50 mV at 27 C.
 
 Cascodes and the load node
 --------------------------

@@ -222,12 +222,56 @@ grows for the smaller swing. Three attempts, each measured at slow with 30 mV:
 In the clean-clone run of revision 07eca84 (extracted core, with the larger pg mirror and the
 c2c's pass-gate clamp) no bit is lost at slow or fast with either residual, so
 bit_errors_residual holds, and jitter is 284.4 and 118.5 ps at slow with +1.5 and -1.5 mV and
-33.6 and 116.4 ps at fast. jitter_residual stays in ``signoff/pending``. What is left is the
-c2c's dependence of delay on swing and the detector's own skew, which only a shorter detector
-time constant (a smaller R_L with more current, or a zero in stage 1) reduces.
+33.6 and 116.4 ps at fast. What was left is the c2c's dependence of delay on swing and the
+detector's own skew, which only a shorter detector time constant reduces.
 
-Detector time constant at slow on the extracted core (detector_pole; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The plan's decision-margin review (PR-1) splits the skew in two. Up to stage 1 the chain is
+linear at 30 mV, so with the threshold at a fraction t of the one level the rise-fall skew is
+T(t) - T(1 - t), where T(x) is the time at which that path's step response reaches x, and no
+gain after it changes that part. What stages 2 and 3 and the c2c add comes from stages that do
+not switch fully on the overdrive left, and gain removes it. The ac bench now prints both the
+chain's gain and bandwidth and the linear step's 25 to 75% times. Three more attempts, each at
+slow with +1.5 mV, where the overdrive is least:
+
+4. An HBT preamplifier in the c2c (kept). The hv nMOS pair gave a gain of 1.12 at slow and 0.84
+   at ss, 85 C, so the comparators saw a small and slow swing, and of the 141 ps that the chain
+   added after o1 the c2c made about 115 ps. An npn13G2 pair on vddl behind a 0.2 V rppd level
+   shift (bypassed by 216 fF MIMs, 20 uA sinks) with 1 kohm loads gives 4.16 at slow, 3.36 at
+   fast and 2.99 at ss, 85 C, and the gain from the detector output to the comparators' inputs
+   rose from 146 to 542 at slow. Jitter went from 284.4 to 155 ps, and to 160.2 ps once 14 fF
+   across the preamplifier's outputs gave back the decision noise that the wider pair had let
+   in (0.439 mV at tt, against 0.384 mV with it). Split by node, rising edges lagged falling ones
+   by 84 ps at o1, 107 ps at o3 and 142 ps at data (worktree runs of the c2c branch, ten-unit
+   core). Weaker latches in the c2c took 8 to 17 ps off, but its edge mismatch at fast rose to 36
+   to 80 ps against 20 ps, and stages 2 and 3 at twice the current on half the load lost gain to
+   r_E (5.57 to 4.65 in stage 2) and added 7 ps at data, so neither was kept.
+5. A zero on the detector pole in stage 2 (not kept). Stage 2's emitters were split, each on its
+   own 300 uA tail, with 190 ohm of rppd and about 185 fF of MIM between them (a zero near 30 ps,
+   stage 2's gain at dc halved). The chain's time constant up to o3 fell from 62.9 to 52.3 ps at
+   slow (ac), but jitter rose to 166.4 ps against 160.2 ps (linkres at slow, hand worktree run),
+   because the later stages then switch on half the swing.
+6. Twelve detector units a side with 399 ohm loads (kept, see below), with the detector
+   reference tilted so that the cold one level rises. The one level at slow went from 5.50 to
+   5.92 mV, t with +1.5 mV from 0.82 to 0.76, and the detector time constant from 35.2 to 33.1 ps.
+   The ``make test`` run of revision 2b9ee02 gives 115.8 ps with +1.5 mV and 84.8 ps with
+   -1.5 mV at slow, no bit errors, and ``signoff sim`` of the same decks at trtol 10 (see
+   Receiver wake at fast below) 109.6 and 80.9 ps at slow, 35.6 and 82.0 ps at fast.
+7. The output driver's pMOS from 3.3 to 4.2 um (not kept). Without residual the rising data
+   edges lag the falling ones by 14 ps at slow and lead them by 20 ps at fast, so an earlier
+   rise at slow would balance the +1.5 and -1.5 mV cases there (97 and -74 ps of rise-fall lag).
+   The c2c bench then gave 23.0 ps of edge mismatch at fast against its 20 ps (hand worktree
+   run), and the link runs were stopped.
+
+The row still misses at slow with +1.5 mV and stays in ``signoff/pending``. It is not shown out
+of reach. At slow the ac bench of revision 2b9ee02 gives 36.3 ps for the detector output's 25 to
+75% time and 56.0 ps for o1's. Two poles, the measured 33.1 ps of the detector and about 32 ps
+for stage 1 (fitted to o1's 56.0 ps), give T(0.76) - T(0.24) = 58 ps, which leaves about 42 ps
+for stages 2 and 3 and the c2c, where they add about 58 ps today. A chain that switches more
+fully on 1.4 mV, a faster stage 1, or a one level at slow nearer the top of its row would close
+it, so the row is a design task.
+
+Detector time constant at slow on the extracted core (detector_pole; met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The plan asks for at most 35 ps at slow. The cascodes took the 71 fF of unit collectors off the
 load node, which leaves two poles: R_L with the load node's own capacitance, and the cascodes'
 1/g_m (about 150 ohm at slow) with colp. Attempts, ac at slow on the extracted core:
@@ -241,11 +285,15 @@ load node, which leaves two poles: R_L with the load node's own capacitance, and
    34.37 ps, but the sinks left saturation at slow: a mean step of 0.675 mV and a carry error of
    0.187 mV, so 2 um was kept.
 
-The clean-clone run of revision 07eca84 gives 35.19 ps at slow (28.8 and 23.3 ps at tt and fast),
-and the row stays in ``signoff/pending``.
+The clean-clone run of revision 07eca84 gave 35.19 ps at slow (28.8 and 23.3 ps at tt and fast).
 
-Square law 0.06% outside its bar at 2 mV (square_law_typical; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+4. Twelve detector units a side with 399 ohm loads in place of ten with 439 ohm, at the same
+   current a unit (see Twelve detector units below). R_L falls by 9% and the load node's time
+   constant with it: 33.06 ps at slow in the ``make test`` run of revision 2b9ee02 (27.3 and
+   21.9 ps at tt and fast in ``signoff sim`` runs of the core's worktree). The row is met.
+
+Square law at its bar at 2 mV (square_law_typical; open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The square-law pytest finds the detector 10.06% under the formula at 2 mV and 9.48% at 20 mV
 (tt). Splitting the 20 mV case, the pair's own collector current is 9.0% under it (nf = 1.018,
 r_E, high injection), the cascodes lose 0.13%, and stage 1's base current, which moves with its
@@ -258,8 +306,15 @@ input, takes about 0.5% off the load node. Attempts (tt, runs of the test's deck
    Not taken: it lowers the '1' level by 10%, or with R_L raised to keep it, lengthens the
    detector time constant by 10%, and both rows above already miss.
 
+4. Twelve units a side with 399 ohm loads, at the same 10.5 uA a unit: -10.003% at 2 mV and
+   -9.44% at 20 mV (the test's deck, core worktree). R_L at 396 ohm gave -9.998%, because stage 1's
+   base current takes a larger share of a larger load, but that load misses the one level that
+   the rows above need.
+
 The pytest case stays in as a listed miss (an expected assertion failure, strict, so that a pass
-fails it too).
+fails it too). The miss is 0.003% and is a design task, not out of reach: the lever left is a
+lower density (one or two more reference units in the eight free places of the array) with the
+one level held by the main units, which moves the input match and the layout.
 
 Active operating point at slow with the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -267,12 +322,25 @@ The ac bench's operating point of the whole active receiver failed at slow once 
 extracted: gmin stepping, source stepping and the transient operating point each stalled in
 the bias block's PTAT core, after 6 minutes. The extracted netlist carries the core's units with
 self-heating on (the layout holds no selft) and the 38 tied-off edge units. The schematic found
-the same point in 7 s. Nodesets on the PTAT core alone did not help. Fix: the ac and noise
-benches seed the afe's block nets with the schematic's operating point at slow (.nodeset), and
-the extracted run converges in 9 s.
+the same point in 7 s. Nodesets on the PTAT core alone did not help. First fix: the ac and noise
+benches seeded the afe's block nets with the schematic's operating point at slow (.nodeset), and
+the extracted run converged in 9 s. That nodeset later stopped the noise bench at fast and was
+dropped, and the ac bench then found no operating point at the crossings tt_wcs and ff_hot_low
+(doc/corners.rst).
 
-One level over mismatch at fast (offset_one_level; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With twelve detector units a side the same trouble came back at tt: the ac, model and noise decks
+each stopped in the operating point of the extracted core at one R_L or another (l = 2.78 to
+2.82 um), once after 'temperature limiting function received NaN', and setting selft=0 on the
+extracted units made the same deck converge in 12 s, so the self-heating that the extraction puts
+on every unit is the cause (hand runs of the core's worktree). Fix: the ac, model and noise benches
+now take their operating point from a transient wake of the same receiver. ``benches/acrun.py``
+runs ``benches/ac_wake.sp`` (supplies and en ramping from zero, 150 ns), reads every plain node's
+voltage at its end and gives them to the bench's own decks as nodesets. The ac bench converges at
+every corner and crossing with 663 nodes seeded, and the model and noise benches at tt and fast
+(``signoff sim`` runs of revision cf4d864).
+
+One level over mismatch at fast (offset_one_level)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Over the 20 seeds the offset bench's '1' level spans 4.80 to 6.95 mV at slow and 6.74 to 9.69 mV at
 fast (full run of revision 9dded0a, extracted core), against 4.8 to 7.9 mV. Without mismatch the
 link gives 5.40 mV at slow and 7.56 mV at fast. Two things add up: the PTAT-squared current and the
@@ -309,7 +377,19 @@ spread the level by about 3% (σ) with no idet spread at all, so 20 seeds reach 
 nominal. The level at fast must therefore come down, against the slow one or as a whole, and the
 idet spread must still roughly halve. The detector reference can move the level only within
 idet_scale (70.1 to 77.5 mV, and it stands at 76.21 mV at fast), while R_L and the base ratio are in
-the core and the input. The row stands in ``signoff/pending``.
+the core and the input.
+
+4. The detector reference tilted and the input match flattened (kept). The flat node of the
+   translinear cell now carries a larger PTAT share than idac, so idet grows about as T^1.73 in
+   place of T^2, and idet R_L (T0/T)^2 reads 77.0 mV at slow and 71.3 mV at fast, inside
+   idet_scale. The twelve-unit core's match holds the base ratio at 0.84 (slow) to 0.95 (fast)
+   where the ten-unit one gave 0.85 to 1.00. Over the bias bench's seeds idet still spreads 7.2%
+   at slow and 6.6% at fast. Narrowing it further was tried and dropped, each for bias settling:
+   Q1 at 32 units with Q2 at 64 (57.4 ns at slow), a 2 µm nd relay (47.3 ns, with itl at 44.6),
+   a longer pdet mirror (the startup bench's second en rise at 57.35 ns) and xq_flat at 32 units
+   (53 ns). With the tilt alone the offset bench gave 5.08 to 6.51 mV at slow and 6.31 to
+   7.69 mV at fast over the 20 seeds (bias worktree, ten-unit core), and the ``make test`` run of
+   revision 2b9ee02 (twelve-unit core) 5.14 to 6.68 mV at slow.
 
 Offset seeds that stopped at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -444,8 +524,8 @@ Link at half the step
 policy and 6.458 mV with half the step (+1.11%), jitter 7.15 and 7.09 ps (-0.06 ps), rise and
 fall latencies within 2.6 ps, no bit errors in either. The policy stays.
 
-DAC step over mismatch (dac_step_mismatch; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DAC step over mismatch (dac_step_mismatch; met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The row takes the mean step over the 20 seeds at slow and fast (``signoff sim signoff/naktu.toml
 dacmm --corner slow,fast --samples 20``, schematic). The revision that added the row gave 0.647 to
 0.771 mV at slow (sigma 0.027) and 0.685 to 0.840 mV at fast (sigma 0.040), four seeds outside 0.675
@@ -482,8 +562,54 @@ A further tilt could bring the last seed in on these 20 seeds by a fraction of a
 would fit the fixed seeds rather than narrow the spread, so it was not made. With the slow and
 fast means 5% apart, the spread at each corner must come down to about 3.5% (σ) before the row
 holds with some margin. That needs both halves of idac's spread narrowed: the diode units (16 a
-side, 36 more units) and the copies on po (a 1 µm diode and copies of its own). Neither is done,
-and the row stands in ``signoff/pending``.
+side, 36 more units) and the copies on po (a 1 µm diode and copies of its own).
+
+4. The flat copies on a gate line of their own (kept). ``pf`` is a 1 µm pMOS diode at about
+   0.37 V of overdrive, fed from the PTAT relay, and xp_vbe, xp_flat and xp_idac moved onto it at
+   1 µm. The V_BE diode and its copies went from four to six units a side. The copies' share of
+   idac's spread fell from 2.0 and 2.7% to 1.0 and 1.2% (slow and fast), and idac spreads 2.51%
+   at slow and 3.48% at fast over the bias bench's seeds (3.24 and 5.01% before). dacmm gave
+   0.695 to 0.748 mV at slow and 0.711 to 0.810 mV at fast, every seed inside (worktree run of
+   the bias branch, ten-unit core). With the twelve-unit core (399 ohm, DAC reference at 23
+   units) the ``make test`` run of revision 2b9ee02 gives 0.684 to 0.735 mV at slow and 0.702 to
+   0.799 mV at fast, and a carry error of 0.236 mV at most. The row is met.
+
+   Sixteen units in the V_BE diode were tried first and left idac settling in 53 ns at slow,
+   because the units' base capacitance loads vbe while the cold diode keeps about 1 µA; more
+   current in the diode did not help, and eight units gave 45 ns, so six were kept (41 ns).
+
+Decision margin and noise
+-------------------------
+
+Fourteen detector units a side past the tank's resonance
+  Fourteen units a side and their wiring come to about 100 fF a base, past the roughly 91 fF that
+  the kit's inductor3 at its default (and smallest) geometry resonates a side at 50 GHz, so the
+  series-capacitor L-match had no inductive arm left. With the capacitor's bottom plate counted,
+  the bases stayed at 0.76 to 0.79 of the EMF at the band edge at slow for every coupling
+  capacitor (14 to 24 um) and feed (32 to 44 pH) tried (ac hand runs, extracted core), against
+  the 0.8 of base_amplitude. Fix: twelve units a side in an 8 x 10 array, 14 um capacitors and a
+  22 pH feed (a 16 pH line and the spine): 0.839 at slow. The twelve units lower R_L by 9% at the
+  same R_L I_0, so the decision noise falls by about 3% (0.379 mV at tt against 0.390 mV, noise
+  bench with the model at tt, revision cf4d864), not the 16% that fourteen would have given.
+
+Square-law deck stalled at tt
+  With R_L at 2.80 and 2.82 um the square-law test's operating point stopped on a singular matrix
+  inside the reference units. Fix: a nodeset of 0.8 V on each reference line.
+
+Receiver wake at fast after the merge of the bias, core and c2c changes
+  Each change ran alone, but together the link and linkres benches at fast stopped at 21.9 ns,
+  12 ns after en, with 'timestep too small' in an extracted core unit or the bias core's diode
+  (``make test`` run of revision 2b9ee02), and eight of the 20 fast offset seeds stopped, six
+  where a trip ramp turns the c2c's new HBT preamplifier fully off and two in the wake. Hand runs
+  of the failing decks: at fast the link deck runs through the wake with trtol 10 or 7, with
+  reltol 5e-5 or with gear, not with gmin at 1e-10, and ngspice's option command in the control
+  section does not change trtol for a run already set up, so a wake at a short step and a
+  carrier at a long one can't be had in one run. Fix: the link benches at trtol 10 (the half-step
+  check at 1.25), the preamplifier pair without self-heating, and the offset bench at reltol
+  5e-5. The eight fast seeds then ran to residuals of 0.03 to 0.43 mV (hand runs), but another
+  fast seed (2) stopped where the last trip ramp ends, in a stage-3 unit, and ran once stage 3
+  too went without self-heating. With these, ``signoff sim`` of the offset bench ran every seed
+  at slow, fast and tt (60 runs), and link and linkres every run at tt, slow and fast.
 
 Model and its benches
 ---------------------

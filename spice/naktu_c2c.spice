@@ -29,8 +29,10 @@ XRUN run runb vddl vss naktu_c2c_inv wn=2u wp=4u ; holds runb against the kick f
 * preamplifier, an HBT pair on vddl
 * An hv nMOS pair at these levels gives a gain near 1 at slow and at ss, 85 C, and the comparators
 * then add most of the rise-fall skew at the worst residual. The pair gives 3 to 4.2.
-XQPA outn inp tail vss npn13G2 Nx=1 ; one unit a side, two would cost a quarter of the bandwidth for 12% more gain
-XQPB outp inn tail vss npn13G2 Nx=1
+* The pair runs without self-heating (selft=0): each unit dissipates under 0.2 mW, and the one that
+* a trip ramp turns fully off stalled the solver at fast on its thermal node.
+XQPA outn inp tail vss npn13G2 Nx=1 selft=0 ; one unit a side, two would cost a quarter of the bandwidth for 12% more gain
+XQPB outp inn tail vss npn13G2 Nx=1 selft=0
 XRLP vddl outp vss rppd w=1u l=3.61u ; 1 kohm, 0.3 V swing at 300 uA, which keeps V_CE near 0.4 V at fast
 XRLN vddl outn vss rppd w=1u l=3.61u
 XCPRE outp outn cap_cmim w=3u l=3u ; 14 fF, holds the decision noise at tt to the hv pair's 0.39 mV rms

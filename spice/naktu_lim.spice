@@ -29,10 +29,13 @@ Xcw2p o2p vss cparasitic c=5f
 Xcw2n o2n vss cparasitic c=5f
 
 * stage 3
-XQs3a1 o3p o2p e3 vss npn13G2 Nx=1
-XQs3a2 o3p o2p e3 vss npn13G2 Nx=1
-XQs3b1 o3n o2n e3 vss npn13G2 Nx=1
-XQs3b2 o3n o2n e3 vss npn13G2 Nx=1
+* Its units run without self-heating (selft=0). Each dissipates about 0.1 mW, alike on both
+* sides, so the thermal shift of V_BE is a millivolt or two against an input of tens of mV, and a
+* unit that a trip ramp turned fully off stalled the solver at fast on its thermal node.
+XQs3a1 o3p o2p e3 vss npn13G2 Nx=1 selft=0
+XQs3a2 o3p o2p e3 vss npn13G2 Nx=1 selft=0
+XQs3b1 o3n o2n e3 vss npn13G2 Nx=1 selft=0
+XQs3b2 o3n o2n e3 vss npn13G2 Nx=1 selft=0
 XQn3a1 o3n o2p o2p vss npn13G2 Nx=1 selft=0
 XQn3a2 o3n o2p o2p vss npn13G2 Nx=1 selft=0
 XQn3b1 o3p o2n o2n vss npn13G2 Nx=1 selft=0
