@@ -110,18 +110,18 @@ Xdrvy ready dready vddl vss sg13g2_buf_2
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
 .control
-* decision noise of the corner, from the noise bench (offset_noise_na; extracted core, full run of
-* revision 9dded0a at tt and slow, and the same deck without its nodeset at fast)
+* decision noise of the corner, from the noise bench (offset_noise_na; twelve-unit extracted core,
+* make test run of revision 2b9ee02)
 * rms of 100 ps samples of a current into detp, linear between samples
 let noise_na = 0
 if abs(vdd_corner - 1.5) < 1e-6
-  let noise_na = 1166
+  let noise_na = 1251
 end
 if abs(vdd_corner - 1.43) < 1e-6
-  let noise_na = 1030
+  let noise_na = 1106
 end
 if abs(vdd_corner - 1.58) < 1e-6
-  let noise_na = 1397
+  let noise_na = 1472
 end
 if noise_na = 0
   echo "Error: the offset bench has no noise figure for vdd = $&vdd_corner"

@@ -104,8 +104,8 @@ interpolation between them, from run to the last decision. Independent samples o
 time T apart have a one-sided density of 2 sigma^2 T at low frequency, so the bench takes sigma
 from the current density that the decision average sees (the limiter-output noise referred to a
 current at detp, averaged over the decision band): sigma = sqrt(S / (2 T)). The bench holds the
-three values of the table above and picks one by the corner's supply, and it fails on any other
-supply.
+figure that the noise bench prints as ``offset_noise_na`` at each corner, from the run named in
+the bench, picks one by the corner's supply, and fails on any other supply.
 The interpolation rolls the injected density off near 3 GHz, close to the limiter's own band, so
 the comparator sees slightly less wideband noise in the offset bench than in the chip, while the
 part that the decision average passes is matched.

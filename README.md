@@ -10,9 +10,9 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 
 ```
               vcc 1.5 V                                                       vddl 1.2 V
-  inp ─┤├─┬────┬─ main pair 10+10 ─┐colp  cascodes  detp ┌──────┐  ┌─────────┐  ┌──────┐
+  inp ─┤├─┬────┬─ main pair 12+12 ─┐colp  cascodes  detp ┌──────┐  ┌─────────┐  ┌──────┐
           │tank│                    ├───────►─┬─R_L─┬────►│ lim1 ├─►│ lim2, 3 ├─►│ c2c  ├─► data
-  inn ─┤├─┴────┴─ dummy 20 ────────┘coln  ▲   └─R_L─┘detn └──────┘  └─────────┘  └──┬───┘
+  inn ─┤├─┴────┴─ dummy 24 ────────┘coln  ▲   └─R_L─┘detn └──────┘  └─────────┘  └──┬───┘
      naktu_input    idet (centre tap)     │ trim DAC ◄── trim[5:0] ◄── naktu_cal ◄──┘ decision
                     └──── naktu_core (drawn) ────┘         (averaged, while searching)
   iref ──► bias: PTAT core, PTAT² detector current, flat DAC current, bias_ok ──► naktu_cal
