@@ -208,8 +208,8 @@ power-down current (nA)                13.8      11.4      23.6
 =====================================  ========  ========  ========
 
 The figures come from a worktree run of revision 1dbc864 (``signoff sim`` at tt, slow and fast).
-The project rows bias_settle (50 ns) and idet_scale (70.1 to 77.5 mV, for the 439 ohm loads of
-this revision) hold these figures, with bias_sleep (100 nA). Power includes the currents
+The project rows bias_settle (50 ns) and idet_scale (70.1 to 77.5 mV, idet times a 439 ohm rppd
+bar, the ten-unit core's load) hold these figures, with bias_sleep (100 nA). Power includes the currents
 delivered to the loads. Power-down current is the mean supply current 250 to 300 ns after en
 fell. idet settles last at every corner, because the 1 µm pg mirror leaves the core slower (see
 PTAT core), and the translinear cell then follows. idac comes next at slow, where the six-unit

@@ -68,10 +68,10 @@ search     vddl         adds one unit on coln while high
 Bench and results
 -----------------
 
-``benches/dac.sp`` loads the DAC as the core does: rppd loads of 439 ohm (2 µm by 3.13 µm) from
+``benches/dac.sp`` loads the DAC as the core does: rppd loads of 399 ohm (2 µm by 2.82 µm) from
 vcc to detp and detn, two cascode units a side with their bases on vcc, and a detector at rest
 that draws 2 I_0 from colp and coln. The detector is the core's 16-unit reference diode and
-twenty units a side with their bases on idet, held as one device each and without mismatch, so
+24 units a side with their bases on idet, held as one device each and without mismatch, so
 2 I_0 goes as T^2/R like the core's own. idet and idac come from the bias block itself, so the
 step figure includes the flat current's tracking of the load resistor.
 

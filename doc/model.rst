@@ -66,11 +66,17 @@ ones (a carrier staircase of 0, 6, 12, 20 and 30 mV, then the current ramp). Bot
 of the whole front end (``naktu_afe``), awake and searching at code 32. ``model/bench.py`` joins
 each to the corner's header and cells, with the extracted core, runs them, fits the model and
 prints its figures. It writes its runs' tables into its own folder and reads nothing else.
+Before the decks it runs the ac bench's transient wake of the same receiver
+(``benches/ac_wake.sp``) and gives every plain node's final voltage to both decks as a nodeset,
+because the extracted core's self-heating units left the operating point to chance at some corners
+and resistor values.
 
 The model bench (``python3 model/bench.py model``) prints ``gain_error_db``, the magnitude of the
 difference in conversion gain at 20 mV between the model and the transistors of the same run.
 The 20 mV level is never used in a fit. It also prints the fitted parameters, the Q of both
-levels at 30 mV, the bit-error ratio at 30 mV and the jitter with and without a residual, and
+levels at 30 mV, the bit-error ratio at 30 mV with no residual and with the threshold 1.5 mV
+high and low (``log10_ber_30mv_residual_plus`` and ``_minus``), the jitter with and without a
+residual, and
 writes ``model_curve.csv``, the bit-error-ratio curve with the transistor points beside it (the
 simulated detector levels at 6, 12, 20 and 30 mV taken through the same noise).
 

@@ -43,29 +43,39 @@ the rest under 1 is the part of R_L that the node's impedance does not see.
 Results
 -------
 
-Runs of the noise bench at the three corners on the extracted core, no mismatch: tt and slow
-from the full run of revision 9dded0a, fast from the same deck without the nodeset that stalled
-its operating point there (run outside the project; the next revision dropped the nodeset):
+Runs of the noise bench at the three corners on the extracted twelve-unit core, no mismatch, in
+the ``make test`` run of revision 2b9ee02 (the operating point seeded from a transient wake, see
+the design failures), against the ten-unit core with 439 ohm loads of the full run of revision
+9dded0a:
 
-=============================================  ======  ======  ======
-Figure (noise bench, extracted core)           tt      slow    fast
-=============================================  ======  ======  ======
-Detector output, 1 MHz to 100 GHz (mV rms)     0.887   0.773   1.042
-Detector output, limiter band (mV rms)         0.437   0.372   0.522
-Limiter output over its gain (mV rms)          0.462   0.399   0.546
-Detector output, decision band (mV rms)        0.059   0.049   0.073
-Limiter output over its gain, decision band    0.066   0.055   0.081
-Density at 100 MHz (nV/rtHz)                   6.59    5.95    7.42
-Limiter noise bandwidth (GHz)                  4.66    4.04    5.36
-Decision average noise bandwidth (MHz)         80.2    66.8    97.6
-Limiter gain at low frequency                  142.9   116.1   171.9
-Detector node impedance (ohm)                  435     473     397
-Offset bench noise, 100 ps samples (nA rms)    1166    1030    1397
-Loads' noise over 4kT/R_L                      0.996   0.995   0.996
-=============================================  ======  ======  ======
+=============================================  ======  ======  ======  =====================
+Figure (noise bench, extracted core)           tt      slow    fast    ten-unit tt/slow/fast
+=============================================  ======  ======  ======  =====================
+Detector output, 1 MHz to 100 GHz (mV rms)     0.925   0.822   1.058   0.887 0.773 1.042
+Detector output, limiter band (mV rms)         0.444   0.381   0.522   0.437 0.372 0.522
+Limiter output over its gain (mV rms)          0.470   0.408   0.548   0.462 0.399 0.546
+Detector output, decision band (mV rms)        0.058   0.049   0.070   0.059 0.049 0.073
+Limiter output over its gain, decision band    0.065   0.055   0.078   0.066 0.055 0.081
+Density at 100 MHz (nV/rtHz)                   6.46    5.94    7.10    6.59  5.95  7.42
+Limiter noise bandwidth (GHz)                  4.93    4.18    5.77    4.66  4.04  5.36
+Decision average noise bandwidth (MHz)         80.2    66.8    97.6    80.2  66.8  97.6
+Limiter gain at low frequency                  145.2   120.4   171.7   142.9 116.1 171.9
+Detector node impedance (ohm)                  396     430     361     435   473   397
+Offset bench noise, 100 ps samples (nA rms)    1251    1106    1472    1166  1030  1397
+Loads' noise over 4kT/R_L                      0.999   0.998   1.000   0.996 0.995 0.996
+=============================================  ======  ======  ======  =====================
 
-The comparator sees 0.40 to 0.55 mV rms, around the 0.4 mV that the plan assumed, since the
-limiter's band is now wider (4 to 5.4 GHz). The decision average takes this to 0.055 to 0.081 mV
+The twelve units lower the density at the detector output by 2 to 4%, as a 9% lower R_L at the
+same R_L I_0 should (sigma^2 goes as R_L), while the shorter detector time constant and the
+lighter stage-3 load widen the limiter's band by 6 to 8%, which takes most of it back in the
+limiter band. The decision is taken behind the c2c's preamplifier, whose band the 14 fF across
+its outputs sets, and there the model (doc/model.rst) finds 0.378, 0.330 and 0.438 mV rms at tt,
+slow and fast, against 0.390, 0.334 and 0.463 mV with the ten-unit core and the hv preamplifier
+(clean-clone run of revision d3e3527). Fourteen units a side, which would have taken 16% off,
+do not fit the input match (see the design failures).
+
+The comparator sees 0.41 to 0.55 mV rms at the limiter output, around the 0.4 mV that the plan
+assumed. The decision average takes this to 0.055 to 0.078 mV
 rms, against the plan's 0.07 mV at fast. That is a
 linear estimate. The comparator passes only the sign of its input, and the average of a sign
 differs from the average of the noise itself. For Gaussian noise with an exponential correlation
@@ -90,8 +100,8 @@ Stage-1 units on detp (core, qs1a)         0.074      6.3%
 Trim DAC units (dac, u)                    0.039      1.8%
 =========================================  =========  =============
 
-The detector's own shot noise and its loads make up nearly 80% of the power. The dummy's 20 units
-form one group against ten for each side of the main pair, so it is the largest single group.
+The detector's own shot noise and its loads make up nearly 80% of the power. The dummy's units
+form one group, twice the count of each side of the main pair, so it is the largest single group.
 The 50 ohm sources and the tank do not show up at baseband: the 74 fF coupling capacitors block
 the sources there, and the tank's centre tap ties the main bases to the dummy's, so noise on the
 bias line moves both branches together.
