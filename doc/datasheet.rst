@@ -86,19 +86,19 @@ Offsets before and after trim
 
 The offset is referred to the detector output and measured by the offset bench on the extracted
 core over 20 fixed mismatch seeds at slow and at fast, with the decision noise of the corner
-added during the search (clean-clone run of revision d3e3527).
+added during the search (two-core clean-clone run of revision 3e6f574).
 
 ==========================  ==============  ==============
 Offset, magnitude (mV)      slow, 20 seeds  fast, 20 seeds
 ==========================  ==============  ==============
-Before trim, largest        8.34            15.21
-Before trim, mean           2.82            4.73
-After trim, largest         0.66            0.88
-After trim, mean            0.26            0.24
+Before trim, largest        8.58            13.47
+Before trim, mean           3.03            4.65
+After trim, largest         0.52            0.45
+After trim, mean            0.26            0.23
 Limit after trim            1.5             1.5
 ==========================  ==============  ==============
 
-The trim DAC spans about +-24 mV at the detector output in steps of 0.72 to 0.76 mV, so every
+The trim DAC spans about +-24 mV at the detector output in steps of 0.71 to 0.74 mV, so every
 seed's offset lies well inside its range, and the residual is set by the half-step rounding and
 the decision noise.
 
@@ -106,28 +106,42 @@ Model estimates
 ---------------
 
 The model (doc/model.rst) is fitted at each corner to its own block runs on the extracted core.
-Its figures from the same run:
+Its figures from the same run, and at the crossing ss_hot (ss, wcs, 1.43 V, 85 C), where the one
+level is least, from ``make crossings`` on revision eae414d:
 
-=================================================  ========  ========  ========
-Model figure                                       tt        slow      fast
-=================================================  ========  ========  ========
-Conversion gain, model less transistors, 20 mV     0.43 dB   0.11 dB   0.46 dB
-Detector zeta (fitted)                             1.067     1.063     1.067
-Decision noise, at the detector output (mV rms)    0.390     0.334     0.463
-Threshold step (mV)                                2.98      2.88      3.02
-Q of the zero level at 30 mV                       7.63      8.62      6.52
-Q of the one level at 30 mV                        8.87      7.96      9.65
-Bit-error ratio at 30 mV, default threshold        10^-14.2  10^-15.4  10^-10.7
-Limiter-output jitter at 30 mV, no residual (ps)   8.0       4.3       17.7
-=================================================  ========  ========  ========
+=================================================  ========  ========  ========  ========
+Model figure                                       tt        slow      fast      ss_hot
+=================================================  ========  ========  ========  ========
+Conversion gain, model less transistors, 20 mV     0.44 dB   0.48 dB   0.40 dB   0.14 dB
+Detector zeta (fitted)                             1.056     1.056     1.059     1.083
+Decision noise, at the detector output (mV rms)    0.362     0.315     0.419     0.401
+Threshold step (mV)                                2.94      2.85      2.96      2.85
+One level at 30 mV (mV)                            6.46      5.97      6.73      4.95
+Q of the zero level at 30 mV                       8.13      9.05      7.07      7.12
+Q of the one level at 30 mV                        9.67      9.84      8.94      5.22
+Bit-error ratio at 30 mV, no residual              10^-16.0  10^-19.4  10^-12.4  10^-7.3
+Bit-error ratio at 30 mV, threshold 1.5 mV high    10^-8.2   10^-7.1   10^-7.7   10^-1.5
+Bit-error ratio at 30 mV, threshold 1.5 mV low     10^-4.8   10^-5.3   10^-3.9   10^-3.7
+Limiter-output jitter at 30 mV, no residual (ps)   8.7       5.0       10.1      17.9
+=================================================  ========  ========  ========  ========
 
-The decision noise is taken at the c2c preamplifier's output, where the comparators see it. The
-input for a bit-error ratio of 1e-12 at tt is 28.2 mV at the default threshold code. Both are
-estimates from ``.noise``, since ngspice has no periodic noise analysis and its devices are
-silent in a transient. Over the 20 offset seeds at slow and fast, each with its own residual and
-one level, the model gives 38.1 ps of limiter-output jitter and a bit-error ratio of 10^-7.8 at
-worst (``make link-residual``). The model's jitter with a residual falls short of the
-transistors' (doc/model.rst), so the linkres bench, not the model, judges the jitter rows.
+The decision noise is taken at the c2c preamplifier's output, where the comparators see it. Every
+figure here is an estimate from ``.noise``, since ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+These figures hold at 30 mV and the default threshold code (4) with the stated residual. The
+calibration leaves at most 0.52 mV of residual over the 40 seeds, and with each seed's own
+residual and one level the model gives a bit-error ratio of 10^-9.3 and 31.5 ps of
+limiter-output jitter at worst (``make link-residual``). At the residual bound of 1.5 mV the
+threshold low costs most, because it sits only 1.35 to 1.46 mV over the zero level: 10^-3.9 at
+fast. At ss_hot the threshold high leaves 0.46 mV under the one level, about the decision noise.
+A bit-error ratio of 1e-12 for every part, over the whole residual range, would need a decision
+noise of about 0.21 mV, half of today's, and only gain ahead of the detector gives that (the
+planned LNA stage). The input for a bit-error ratio of 1e-12 at tt is 27.6 mV at the default
+threshold code, which is also the best code.
+
+The model's jitter with a residual falls short of the transistors' (doc/model.rst), so the linkres
+bench, not the model, judges the jitter rows.
 
 Unmet and stretch rows
 ----------------------
@@ -135,18 +149,15 @@ Unmet and stretch rows
 These rows are not met. Each stands in ``signoff/pending`` with its reason, and
 doc/failures.rst holds the attempts behind it.
 
-* Sensitivity (stretch): 28.2 mV at tt against 15 mV. At 15 mV the one level is about 1.6 mV,
+* Sensitivity (stretch): 27.6 mV at tt against 15 mV. At 15 mV the one level is about 1.6 mV,
   under the threshold step that the zero level's noise needs, so it is out of reach without gain
   ahead of the detector.
-* Jitter with the threshold 1.5 mV off the calibrated one (jitter_residual): 284.4 ps at slow
-  with +1.5 mV against 100 ps, three of four cases over. The residual left by calibration is
-  0.88 mV at most over the seeds, and the link after its own calibration shows 46.3 ps at worst.
-* Detector time constant (detector_pole): 35.19 ps at slow against 35 ps.
-* One level over the mismatch seeds (offset_one_level): 6.71 to 9.27 mV at fast, five of 40
-  seeds over 7.9 mV.
-* DAC step over the mismatch seeds (dac_step_mismatch): 0.832 mV at one fast seed against
-  0.825 mV.
-* The square-law check at tt: 10.06% under the formula at 2 mV against 10%.
+* Jitter with the threshold 1.5 mV off the calibrated one (jitter_residual): 105.9 ps at slow
+  with +1.5 mV against 100 ps, one of four cases over. The residual left by calibration is
+  0.52 mV at most over the seeds, and the link after its own calibration shows 23.1 ps at worst.
+* The square-law check at tt: 10.003% under the formula at 2 mV against 10%.
+* At the crossed corners (doc/corners.rst): 16 bit errors at ss_hot with +1.5 mV of residual, t
+  of 0.377 at ff_cold, and idet_scale outside its row at ss_hot and ff_cold.
 
 Figures
 -------
@@ -179,8 +190,8 @@ Figures
 Views and runs
 --------------
 
-Every figure here comes from one clean-clone run of ``.ci/run`` on revision d3e3527, which
-builds the project and runs ``signoff run`` on ``signoff/naktu.toml`` and
+Every figure here comes from one clean-clone run of ``.ci/run`` on revision 3e6f574 on two
+cores, which builds the project and runs ``signoff run`` on ``signoff/naktu.toml`` and
 ``signoff/naktu_core.toml``. The core is drawn by ``layout/naktu_core.py``, checked for DRC in
 KLayout and LVS in Netgen, and extracted with Magic (capacitance only); the extracted core stands
 in every receiver bench. The bias, input network, limiter stages 2 and 3, DAC and c2c are

@@ -451,8 +451,15 @@ The other rows that the clamp can reach, on revision 231245a (worktree runs):
 Not run on this revision: link at tt and slow, linkres, offset, ac, noise, dac, bias, core and the
 crossed corners.
 
-CPU time (link_cpu, offset_cpu, ci_cpu; open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+CPU time (offset_cpu open; link_cpu and ci_cpu met on two cores)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The budgets are measured in the two-core run, as the plan now asks, because eight simulations
+side by side share one cache and each runs about three times slower. The two-core clean-clone run
+of revision 3e6f574 (``taskset -c 0,1``) took 102.6 CPU-minutes and 55.9 minutes of wall time; a
+link run took 3.0 to 3.8 minutes and a linkres run 3.8 to 4.0, against 6, with the link benches
+at trtol 10, and an offset sample 0.63 to 1.21 (0.77 on average) against 1, at reltol 5e-5 (see
+Receiver wake at fast). link_cpu and ci_cpu are met there, and offset_cpu stays open for the
+slowest samples. The eight-core figures below are the history of the attempts.
 The full run of revision 9dded0a took 256 CPU-minutes against 150 on a shared machine, and the
 clean-clone run of revision 08191e2 204.6 on an idle one, with a link run at 7.2 to 9.8 CPU-minutes
 against 6 and an offset sample at about 1.8 against 1. The clean-clone run of revision 07eca84, with the changes below, took 174.7 CPU-minutes (README, CPU time), a link run 6.7 to 8.8 and an offset sample 1.1 to 2.1 (1.47 on average).

@@ -22,28 +22,28 @@ still silent, then moves the threshold up by a pin-set step and raises ready.
 ## Results
 
 Unless a row says otherwise, every figure comes from one clean-clone run of `.ci/run` (which runs
-`make test`) on revision d3e3527 (2026-12-21), with the core extracted from its layout
-(capacitance only) in every bench, link included, and every other block from its schematic with
-estimated wire loads. The datasheet (doc/datasheet.rst) holds the full table with minimum,
-typical and maximum of every row, generated from the same run. Worst means the worst over the
-corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast is ff, bcs, 1.58 V,
-85 C.
+`make test`) on revision 3e6f574 (2026-12-21) on two cores (`taskset -c 0,1`), with the core
+extracted from its layout (capacitance only) in every bench, link included, and every other block
+from its schematic with estimated wire loads. The datasheet (doc/datasheet.rst) holds the full
+table with minimum, typical and maximum of every row, generated from the same run. Worst means
+the worst over the corners or seeds that the row names; slow is ss, wcs, 1.43 V, -20 C and fast
+is ff, bcs, 1.58 V, 85 C.
 
 | Row | Limit | Corners | Result | View | Status |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7, 2.5 Gb/s, 30 mV (bit_errors, function_typical) | 0 | tt, slow, fast | 0 at each | extracted core | met |
 | Enable to ready (ready) | 200 ns | tt, slow, fast | 143.4 ns worst | extracted core | met |
-| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 7.8, 46.3, 31.0 ps | extracted core | met |
-| Active power, both supplies (active_power) | 20 mW | tt | 5.09 mW | extracted core | met |
-| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.862 uA | extracted core | met |
-| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.88 mV worst | extracted core | met |
-| Offset before trim, quoted (offset_untrimmed) | quoted | slow, fast, 20 seeds each | up to 15.2 mV | extracted core | printed |
-| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 40.1, 45.3, 36.7 ns | extracted core | met |
-| Model against transistors, conversion gain at 20 mV (model_gain) | 1 dB | tt, slow, fast | 0.43, 0.11, 0.46 dB | model | met |
+| Peak-to-peak jitter at 30 mV (jitter) | 100 ps | tt, slow, fast | 6.8, 21.2, 23.1 ps | extracted core | met |
+| Active power, both supplies (active_power) | 20 mW | tt | 5.35 mW | extracted core | met |
+| Power-down current, both supplies (sleep_current) | 2 uA | fast | 0.863 uA | extracted core | met |
+| Residual offset after calibration, decision noise in (offset_residual) | 1.5 mV | slow, fast, 20 seeds each | 0.52 mV worst | extracted core | met |
+| Offset before trim, quoted (offset_untrimmed) | quoted | slow, fast, 20 seeds each | up to 13.5 mV | extracted core | printed |
+| Bias settling from power-down (bias_startup) | 50 ns | tt, slow, fast | 40.1, 45.3, 35.6 ns | extracted core | met |
+| Model against transistors, conversion gain at 20 mV (model_gain) | 1 dB | tt, slow, fast | 0.44, 0.48, 0.40 dB | model | met |
 | Logic bench and reset test (logic_bench, logic_reset) | 0 | | 0 and 0 | RTL | met |
 | Setup and hold slack at slow and fast, 5% derate (logic_setup_slack, logic_hold_slack) | 0 ns | | 0.25 and 0.11 ns | routed logic | met |
 | Violations after detailed routing (logic_route) | 0 | | 0 | routed logic | met |
-| Input for a bit-error ratio of 1e-12 (sensitivity), estimate from .noise | 15 mV, stretch | tt | 28.2 mV (default threshold code 4) | model | unmet |
+| Input for a bit-error ratio of 1e-12 (sensitivity), estimate from .noise | 15 mV, stretch | tt | 27.6 mV (default threshold code 4) | model | unmet |
 | Bit errors at 3.2 Gb/s (bit_errors_3g2) | 0, stretch | tt, slow, fast | 0 at each | extracted core | met |
 
 The project's own rows, from the design reviews and the block budgets:
@@ -51,66 +51,75 @@ The project's own rows, from the design reviews and the block budgets:
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
 | Bit errors with the threshold 1.5 mV off (bit_errors_residual) | 0 | 0 at slow and fast, +1.5 and -1.5 mV | linkres, extracted | met |
-| Jitter with the threshold 1.5 mV off (jitter_residual) | 100 ps | slow: 284.4 ps at +1.5, 118.5 ps at -1.5; fast: 33.6 ps at +1.5, 116.4 ps at -1.5 | linkres, extracted | missed, pending |
-| Detector time constant (detector_pole) | 35 ps | 28.8 tt, 35.2 slow, 23.3 fast | ac, extracted | missed at slow, pending |
-| Base amplitude over EMF, 47.5 to 52.5 GHz (base_amplitude) | at least 0.8 | 0.926 tt, 0.852 slow, 1.004 fast | ac, extracted | met |
-| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.467 tt, 0.545 slow, 0.399 fast | link, extracted | met |
-| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 5.04 to 6.73 mV slow, 6.71 to 9.27 mV fast, 5 of 40 outside | offset, extracted | missed at fast, pending |
-| Core '1' level behind the input network (core_one_level) | 4.8 to 7.9 mV | 6.23 tt, 5.36 slow, 7.11 fast | core, naktu_core.toml | met |
-| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.562 V worst | link, extracted | met |
-| DAC mean step (dac_step), carry error (dac_carry_error) | 0.675 to 0.825 mV, 0.3 mV | step 0.749 tt, 0.719 slow, 0.758 fast; carry 0.050 mV worst | dac, schematic | met |
-| DAC step and carry over 20 seeds at slow and fast (dac_step_mismatch, dac_carry_error_mismatch) | as above | step 0.676 to 0.775 mV slow, 0.685 to 0.832 mV fast, 1 of 40 outside; carry 0.218 mV worst | dacmm, schematic | step missed, pending |
-| Detector reference over temperature (idet_scale) | 70.1 to 77.5 mV | 74.5 tt, 74.3 slow, 76.2 fast | bias, schematic | met |
-| Bias block settling (bias_settle) | 50 ns | 40.3 tt, 45.3 slow, 36.8 fast | bias, schematic | met |
-| c2c edge mismatch, thin oxide, decision delay (c2c_*) | 20 ps, 1.32 V, 6 ns | 16.6 ps, 1.308 V, 4.45 ns worst; no decision errors | c2c, schematic | met |
-| Thin oxide at wake, en toggling and iref late (lv_oxide) | 1.32 V | 1.263 V worst | startup, extracted | met |
-| Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.995 tt, 0.995 slow, 0.996 fast | noise, extracted | met |
-| Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.401 and 0.359 mV, landed -0.021 and +0.021 mV from the boundary | offset, extracted | met |
-| Model bit-error ratio at 30 mV, default threshold (model_ber_30mv) | 10^-6 | 10^-14.2 tt, 10^-15.4 slow, 10^-10.7 fast | model | met |
-| Link with each offset seed's residual and one level (link_with_residual, `make link-residual`) | 100 ps, 10^-6 | jitter 38.1 ps worst, bit-error ratio 10^-7.8 worst (fast seed 14) | model on the offset seeds | met |
+| Jitter with the threshold 1.5 mV off (jitter_residual) | 100 ps | slow: 105.9 ps at +1.5, 79.6 ps at -1.5; fast: 33.6 ps at +1.5, 81.0 ps at -1.5 | linkres, extracted | missed at slow +1.5, pending |
+| Detector time constant (detector_pole) | 35 ps | 27.4 tt, 33.1 slow, 22.5 fast | ac, extracted | met |
+| Base amplitude over EMF, 47.5 to 52.5 GHz (base_amplitude) | at least 0.8 | 0.903 tt, 0.839 slow, 0.950 fast | ac, extracted | met |
+| Threshold over one level, t (one_level) | 0.38 to 0.62 | 0.463 tt, 0.502 slow, 0.444 fast | link, extracted | met |
+| One level for each seed (offset_one_level) | 4.8 to 7.9 mV | 5.14 to 6.68 mV slow, 5.81 to 7.41 mV fast | offset, extracted | met |
+| Core '1' level behind the input network (core_one_level) | 4.8 to 7.9 mV | 6.35 tt, 5.60 slow, 6.87 fast | core, naktu_core.toml | met |
+| Least limiter V_CE (limiter_vce) | at least 0.4 V | 0.569 V worst | link, extracted | met |
+| DAC mean step (dac_step), carry error (dac_carry_error) | 0.675 to 0.825 mV, 0.3 mV | step 0.738 tt, 0.708 slow, 0.744 fast; carry 0.066 mV worst | dac, schematic | met |
+| DAC step and carry over 20 seeds at slow and fast (dac_step_mismatch, dac_carry_error_mismatch) | as above | step 0.684 to 0.799 mV; carry 0.237 mV worst | dacmm, schematic | met |
+| Detector reference over temperature (idet_scale) | 70.1 to 77.5 mV | 73.8 tt, 77.0 slow, 71.3 fast | bias, schematic | met |
+| Bias block settling (bias_settle) | 50 ns | 40.2 tt, 45.5 slow, 35.6 fast | bias, schematic | met |
+| c2c edge mismatch, thin oxide, decision delay (c2c_*) | 20 ps, 1.32 V, 6 ns | 17.6 ps, 1.308 V, 4.45 ns worst; no decision errors | c2c, schematic | met |
+| Thin oxide at wake, en toggling and iref late (lv_oxide) | 1.32 V | 1.277 V worst | startup, extracted | met |
+| Loads' noise over their thermal noise (noise_load_thermal) | 0.9 to 1.1 | 0.999 tt, 0.998 slow, 1.000 fast | noise, extracted | met |
+| Planted rounding cases at 2.5 steps (offset_round_under, offset_round_over and _place) | 0.5 mV | 0.432 and 0.391 mV, landed -0.019 and +0.022 mV from the boundary | offset, extracted | met |
+| Model bit-error ratio at 30 mV, default threshold (model_ber_30mv) | 10^-6 | 10^-16.0 tt, 10^-19.4 slow, 10^-12.4 fast | model | met |
+| Link with each offset seed's residual and one level (link_with_residual, `make link-residual`) | 100 ps, 10^-6 | jitter 31.5 ps worst, bit-error ratio 10^-9.3 worst | model on the offset seeds | met |
+
+The chain after the detector output has a small-signal gain of 624, 558 and 644 to the c2c
+comparators' inputs at tt, slow and fast, with a -3 dB bandwidth of 1.92, 1.69 and 2.23 GHz
+(ac), since the c2c's HBT preamplifier gives 3 to 4.2 where the first release's hv pair gave
+about 1. The linear path up to stage 1 has a 25 to 75% time of 47.8, 56.0 and 40.5 ps at o1.
+With the threshold 1.5 mV high at slow the rising data edges still lag the falling ones, and
+jitter_residual misses there by 6% (doc/failures.rst has seven attempts and the split of the
+skew).
 
 The model (doc/model.rst) takes its parameters from its own block runs at each corner and
-matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.46 dB. The
+matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.48 dB. The
 decision noise, taken at the c2c preamplifier's output and referred to the detector output, is
-0.39 mV rms at tt and 0.46 mV at fast against the 3 mV step, so at 30 mV the zero level's Q is
-7.63 and the one level's 8.87 at tt (6.52 and 9.65 at fast). The input for 1e-12 is 28.2 mV at
-tt. At 15 mV the one level is about 1.6 mV, under any step that the zero level's noise allows,
-so the sensitivity stretch row is out of reach without gain ahead of the detector.
+0.362, 0.315 and 0.419 mV rms at tt, slow and fast (0.390, 0.334 and 0.463 mV in the first
+release), so at 30 mV the zero level's Q is 8.13 and the one level's 9.67 at tt (7.07 and 8.94
+at fast). With the threshold 1.5 mV off, the model's bit-error ratio at 30 mV falls to 10^-8.2
+(high) and 10^-4.8 (low) at tt, 10^-7.7 and 10^-3.9 at fast, and at the crossing ss_hot, where
+the one level is least, to 10^-1.5 with the threshold high. Over the 40 offset seeds, each with
+its own residual, it is 10^-9.3 at worst. A bit-error ratio of 1e-12 for every part would need
+about half today's noise, which only gain ahead of the detector gives. The input for 1e-12 is
+27.6 mV at tt, so the sensitivity stretch row is out of reach without that gain.
 
-The square-law pytest (`tests/test_square_law.py`) finds the detector 10.06% under
+The square-law pytest (`tests/test_square_law.py`) finds the detector 10.003% under
 R_L I_0 V_in^2 / (8 V_T^2) at 2 mV at tt, against its 10%. It stays in as a listed miss (pending
 `square_law_typical`).
 
 The crossed corners of process and temperature are in doc/corners.rst (`make crossings`,
-revision d366d33): every block row held, and the ac bench's operating point at two crossings,
-the link with a residual at ss_hot and t at ff_cold failed.
+revision eae414d): the ac bench now finds its operating point at every crossing, every block row
+held but idet_scale at ss_hot and ff_cold, and the link with +1.5 mV of residual at ss_hot (16
+bit errors) and t at ff_cold (0.377) failed.
 
 ### CPU time
 
-The clean-clone `.ci/run` of revision d3e3527 with an empty HOME took 183.2 CPU-minutes (GNU
-time, 10916 s user plus 76 s system; 31.2 minutes on 8 cores) against the aim of 150, and passed
-(SIGNOFF OPEN for the receiver, every miss on the pending list; SIGNOFF PASS for the drawn core).
-The run of revision 7387ceb an hour earlier, with the same benches but for one noise analysis
-fewer in the model deck, took 153.3, and a third clean-clone run, of revision 7b3c6bf (the same
-code, documents changed), 184.7 (11005 s user plus 76 s system, 30.9 minutes), green as well. Each ngspice run is single-threaded, and the table sums
-each run's wall time in the run of d3e3527, which stands for its CPU time.
+The clean-clone `.ci/run` of revision 3e6f574 under `taskset -c 0,1` with an empty HOME took
+55.9 minutes of wall time and 102.6 CPU-minutes (GNU time, 6116.8 s user plus 42.1 s system),
+and passed (SIGNOFF OPEN for the receiver, its one miss on the pending list; SIGNOFF PASS for the
+drawn core). For its first 20 minutes the other six cores ran the crossed corners and an offset
+check, which share the cache. Each ngspice run is single-threaded, so with two runs on two cores
+a run's wall time stands for its CPU time:
 
-| Part | Runs | CPU minutes | Note |
+| Part | Runs | Minutes, sum | Minutes a run |
 |---|---|---|---|
-| pytest | 167 tests | 3.8 | the sizing tables, the square law, the model and the benches' own tests |
-| offset | 42 | 58.4 | 20 seeds at slow and fast, two planted cases at tt; 1.18 to 2.03 a sample |
-| link | 6 | 44.8 | 2.5 and 3.2 Gb/s at three corners; 6.8 to 8.2 a run |
-| linkres | 4 | 34.0 | slow and fast at +1.5 and -1.5 mV; 8.0 to 8.7 a run |
-| startup, c2c, dacmm | 3, 3, 40 | 6.6, 5.4, 5.2 | |
-| model, noise | 3, 3 | 4.3, 2.3 | the noise bench runs the model at tt for the sensitivity |
-| flow | 1 | 3.0 | OpenROAD-flow-scripts on naktu_cal, one thread |
-| dac, sleep, ac, bias | 3, 1, 3, 3 | 2.0, 1.3, 0.6, 0.4 | |
-| planted faults, naktu_core.toml, build | | about 11 | the faults' reruns (the model fault at three corners); DRC, LVS, extraction and the core bench; Verilator, Yosys and the layout |
+| offset | 42 | 32.2 | 0.63 to 1.21 (0.77 on average) |
+| link | 6 | 20.1 | 3.0 to 3.8 |
+| linkres | 4 | 15.7 | 3.8 to 4.0 |
+| model, noise | 3, 3 | 6.0, 3.7 | model 0.7 to 3.2 |
+| ac, c2c, startup, dacmm | 3, 3, 3, 40 | 2.7, 2.3, 2.6, 2.3 | |
+| flow, dac, sleep, bias | 1, 3, 1, 3 | 1.2, 0.9, 0.6, 0.2 | |
+| pytest | 176 tests | 1.1 | |
+| planted faults | 3 | 7.8 | |
 
-The link, linkres and offset runs took 137.2 CPU-minutes here and 110.5 in the run of 7387ceb,
-with the same decks and circuits, so the total moves by some 20% from one run to the next on
-this machine. Those runs are most of it; doc/failures.rst (CPU time) has the three rounds of
-attempts to shorten them (pending `link_cpu`, `offset_cpu`, `ci_cpu`).
+The link and linkres runs now meet their 6 CPU-minute budget and the whole run its 150; an
+offset sample still takes up to 1.21 CPU-minutes against 1 (pending `offset_cpu`).
 
 Figures not yet met, and every part of the specification not built yet, stand in
 `signoff/pending`, which CI prints at the end of every run. doc/failures.rst holds the attempts
@@ -129,10 +138,13 @@ offset seed of the last `make test`, which runs it too), `bash flow/flow.sh` (th
 OpenROAD-flow-scripts, as the flow bench runs it), `make layout` (the core's GDS in
 `build/gds/`), `make layout-picture` (doc/naktu_core_layout.png), `make link-halfstep` (the link at
 tt with half the step, and the change in '1' level and jitter), `make crossings` (every block's
-shortest bench at the crossed corners, and the link there with a residual), `make feed-sweep` (ac
+shortest bench at the crossed corners, the model at ss_hot, and the link with a residual at ss_hot
+and ff_cold), `make feed-sweep` (ac
 and the link with the feed inductance at half and one and a half times its estimate),
 `make cosim`, `make logic-netlist`, `make logic` and `make sizing`. link-halfstep, crossings and
-feed-sweep are records made outside CI; their results are in doc/corners.rst and doc/layout.rst.
+feed-sweep are records made outside CI; the crossings' results are in doc/corners.rst (revision
+eae414d), and link-halfstep and feed-sweep were last run on the ten-unit core (doc/failures.rst,
+doc/layout.rst), not on this revision.
 
 ## Sign-off
 
