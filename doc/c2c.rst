@@ -35,7 +35,7 @@ Preamplifier
 ------------
 
 At 30 mV and the default step, a residual of +1.5 mV leaves 1.0 mV between the threshold and the
-one level at slow and 0.47 mV at ss, 85 C (see the plan's Decision margin). The limiter turns
+one level at slow and 0.47 mV at ss, 85 C (design review, PR-1). The limiter turns
 1 mV into about 130 mV at o3, less than its full swing, and the comparators behind the
 preamplifier need about 390 ps at slow even on a full step, a delay that grows as their input
 gets smaller and slower. The first release's preamplifier, an hv nMOS pair, had a gain of 1.1 at

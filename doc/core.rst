@@ -87,7 +87,7 @@ stage-1 inputs and their wiring. With the collectors on the load node, as in the
 time constant at slow was 76 ps (design review). Two poles are left: R_L with the load node's own
 capacitance, and the cascode's 1/g_m against the collectors, the DAC and the drawn colp wiring.
 ac gives an effective time constant of 27.3, 33.6 and 21.9 ps at tt, slow and fast (worktree run
-of this branch, extracted core), against the plan's 35 ps. The ten-unit core with 439 ohm loads
+of this branch, extracted core), against the 35 ps of detector_pole. The ten-unit core with 439 ohm loads
 gave 28.8, 35.2 and 23.3 ps (clean-clone run of revision 07eca84).
 
 Keeping the cascode bases on vcc needs no bias. It leaves the detector units 0.59 V of V_CE at

@@ -225,7 +225,7 @@ bit_errors_residual holds, and jitter is 284.4 and 118.5 ps at slow with +1.5 an
 33.6 and 116.4 ps at fast. What was left is the c2c's dependence of delay on swing and the
 detector's own skew, which only a shorter detector time constant reduces.
 
-The plan's decision-margin review (PR-1) splits the skew in two. Up to stage 1 the chain is
+The design review of the decision margin (PR-1) splits the skew in two. Up to stage 1 the chain is
 linear at 30 mV, so with the threshold at a fraction t of the one level the rise-fall skew is
 T(t) - T(1 - t), where T(x) is the time at which that path's step response reaches x, and no
 gain after it changes that part. What stages 2 and 3 and the c2c add comes from stages that do
@@ -453,7 +453,7 @@ crossed corners.
 
 CPU time (offset_cpu open; link_cpu and ci_cpu met on two cores)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The budgets are measured in the two-core run, as the plan now asks, because eight simulations
+The budgets are measured in the two-core run, as the design review (PR-5) asks, because eight simulations
 side by side share one cache and each runs about three times slower. The two-core clean-clone run
 of revision 3e6f574 (``taskset -c 0,1``) took 102.6 CPU-minutes and 55.9 minutes of wall time; a
 link run took 3.0 to 3.8 minutes and a linkres run 3.8 to 4.0, against 6, with the link benches
