@@ -266,7 +266,9 @@ The row still misses at slow with +1.5 mV and stays in ``signoff/pending``. It i
 of reach. At slow the ac bench of revision 2b9ee02 gives 36.3 ps for the detector output's 25 to
 75% time and 56.0 ps for o1's. Two poles, the measured 33.1 ps of the detector and about 32 ps
 for stage 1 (fitted to o1's 56.0 ps), give T(0.76) - T(0.24) = 58 ps, which leaves about 42 ps
-for stages 2 and 3 and the c2c, where they add about 58 ps today. A chain that switches more
+for stages 2 and 3 and the c2c, where they add about 48 ps in the two-core clean-clone run of
+revision 3e6f574 (105.9 ps with +1.5 mV and 79.6 ps with -1.5 mV at slow, 33.6 and 81.0 ps at
+fast, no bit errors). A chain that switches more
 fully on 1.4 mV, a faster stage 1, or a one level at slow nearer the top of its row would close
 it, so the row is a design task.
 
