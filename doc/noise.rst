@@ -69,9 +69,11 @@ The twelve units lower the density at the detector output by 2 to 4%, as a 9% lo
 same R_L I_0 should (sigma^2 goes as R_L), while the shorter detector time constant and the
 lighter stage-3 load widen the limiter's band by 6 to 8%, which takes most of it back in the
 limiter band. The decision is taken behind the c2c's preamplifier, whose band the 14 fF across
-its outputs sets, and there the model (doc/model.rst) finds 0.378, 0.330 and 0.438 mV rms at tt,
-slow and fast, against 0.390, 0.334 and 0.463 mV with the ten-unit core and the hv preamplifier
-(clean-clone run of revision d3e3527). Fourteen units a side, which would have taken 16% off,
+its outputs sets, and there the model (doc/model.rst) finds 0.362, 0.315 and 0.419 mV rms at tt,
+slow and fast (two-core clean-clone run of revision 3e6f574, with stage 3 and the preamplifier
+without self-heating; 0.378, 0.330 and 0.438 mV in the run of revision 2b9ee02 before that),
+against 0.390, 0.334 and 0.463 mV with the ten-unit core and the hv preamplifier (clean-clone run
+of revision d3e3527). Fourteen units a side, which would have taken 16% off,
 do not fit the input match (see the design failures).
 
 The comparator sees 0.41 to 0.55 mV rms at the limiter output, around the 0.4 mV that the plan
