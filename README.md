@@ -178,18 +178,16 @@ NumPy for the model, matplotlib for the plots).
 
 ## Release state
 
-naktu-ook is not released. `signoff run signoff/naktu.toml --release`, run on a clean clone of
-revision d3e3527 after its CI run, printed
+naktu-ook is not released. `signoff run signoff/naktu.toml --release`, run on the clean clone of
+revision 3e6f574 after its two-core CI run, printed
 
-    FAIL  spec         39 of 43 items passed, 1322 s
+    FAIL  spec         42 of 43 items passed, 860 s
     SIGNOFF FAIL naktu (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-A release lets no pending row stand unless it is marked out of reach, and four of the project's
-own rows fail there: detector_pole (35.19 ps at slow against 35 ps), jitter_residual (284.4 ps at
-slow with +1.5 mV against 100 ps), dac_step_mismatch (0.832 mV at one fast seed against 0.825 mV)
-and offset_one_level (9.27 mV at fast against 7.9 mV, five of 40 seeds). Each has three recorded
-attempts in doc/failures.rst and is not yet marked out of reach. Every binding row of the
-specification is met (its sensitivity stretch row is not), and the planted faults are caught (3 of 3).
-`signoff run signoff/naktu_core.toml --release` on the same clone printed
-`SIGNOFF PASS naktu_core: 6 passed; not applicable: lef, rebuilt, goals`, so the drawn core is
-signed off.
+A release lets no pending row stand unless it is marked out of reach, and one of the project's
+own rows fails there: jitter_residual, 105.9 ps at slow with the threshold 1.5 mV high against
+100 ps. It has seven recorded attempts in doc/failures.rst and is a near miss, so it is not
+marked out of reach. Every binding row of the specification is met (its sensitivity stretch row
+is not), and the planted faults are caught (3 of 3). `signoff run signoff/naktu_core.toml
+--release` on the same clone printed `SIGNOFF PASS naktu_core: 6 passed; not applicable: lef,
+rebuilt, goals`, so the drawn core is signed off.
