@@ -93,7 +93,11 @@ def corner_files():
 def wake_seeds(folder, header, netlist):
     """Nodesets from a transient wake of the active receiver, for any deck that wires naktu_afe as Xafe."""
     run(compose(WAKE, header, netlist, folder / "ac_wake.sp"), folder)
-    seeds = nodesets(last_point(folder / "wake.raw"))
+    voltages = last_point(folder / "wake.raw")
+    # A wake that ends without bias would seed the decks with the receiver's off state.
+    if voltages.get("bias_ok", 0.0) < 0.5 * voltages.get("vddl", 1.2):
+        raise BenchError("the wake ended with bias_ok low, so its node voltages are not the active state")
+    seeds = nodesets(voltages)
     if len(seeds) < 20:
         raise BenchError(f"the wake left only {len(seeds)} nodes to seed")
     return ["* operating point seeded from the wake", *seeds]

@@ -263,12 +263,28 @@ slow with +1.5 mV, where the overdrive is least:
    run), and the link runs were stopped.
 
 The row still misses at slow with +1.5 mV and stays in ``signoff/pending``. It is not shown out
-of reach. At slow the ac bench of revision 2b9ee02 gives 36.3 ps for the detector output's 25 to
+of reach.
+
+Read at hand-off: the waveform of that case (``link.dat`` of linkres at slow with +1.5 mV, the
+``--release`` run on the clean clone of revision 3e6f574, 105.9 ps as in its CI run). The one
+level is 5.97 mV over a zero level of -4.37 mV, and the threshold (2.85 mV of step and 1.5 mV of
+residual) stands at t = 0.73 of it, 1.62 mV under the one level. Taking each node's crossing at
+the level that t gives between its own zero and one levels and measuring from the envelope's
+edges, rising edges lag falling ones by 40.9 ps at the detector output, 57.2 ps at o1 and 95.3 ps
+at data, and the pattern spreads each edge by 4 to 12 ps. All 64 data edges are there. Stage 3
+reaches only 160 mV of its 300 mV on a lone one, so the chain after stage 1 still does not switch
+fully on this overdrive, and stages 2 and 3 with the c2c add 38 ps of lag. The same deck at trtol
+20 gave 115.8 ps and at trtol 10 before stage 3 lost its self-heating 109.6 ps, so the step and
+the thermal model move this figure by about 6 ps, and ``make link-halfstep`` was not run on this
+revision.
+
+At slow the ac bench of revision 2b9ee02 gives 36.3 ps for the detector output's 25 to
 75% time and 56.0 ps for o1's. Two poles, the measured 33.1 ps of the detector and about 32 ps
 for stage 1 (fitted to o1's 56.0 ps), give T(0.76) - T(0.24) = 58 ps, which leaves about 42 ps
-for stages 2 and 3 and the c2c, where they add about 48 ps in the two-core clean-clone run of
-revision 3e6f574 (105.9 ps with +1.5 mV and 79.6 ps with -1.5 mV at slow, 33.6 and 81.0 ps at
-fast, no bit errors). A chain that switches more
+for stages 2 and 3 and the c2c and the pattern. In the two-core clean-clone run of revision
+3e6f574 (105.9 ps with +1.5 mV and 79.6 ps with -1.5 mV at slow, 33.6 and 81.0 ps at fast, no
+bit errors) the waveform above shows 57 ps at o1 at t = 0.73, which the two-pole figure matches,
+and 38 ps more after it, with about 11 ps of pattern spread. A chain that switches more
 fully on 1.4 mV, a faster stage 1, or a one level at slow nearer the top of its row would close
 it, so the row is a design task.
 

@@ -103,3 +103,16 @@ def test_a_bench_without_its_corner_files_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(acrun.BenchError):
         acrun.ac_bench(tmp_path)
+
+
+def test_a_wake_that_ends_without_bias_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(acrun, "run", lambda path, folder: "")
+    raw_path = tmp_path / "wake.raw"
+    names = ("time", "bias_ok", "vddl", "detp") + tuple(f"xafe.n{k}" for k in range(30))
+    raw_path.write_text(raw([(0.0,) + (0.0,) * (len(names) - 1), (1e-9, 0.01, 1.2) + (0.7,) * (len(names) - 3)],
+                            names))
+    with pytest.raises(acrun.BenchError):
+        acrun.wake_seeds(tmp_path, "header.spice", "cells.spice")
+    raw_path.write_text(raw([(0.0,) + (0.0,) * (len(names) - 1), (1e-9, 1.2, 1.2) + (0.7,) * (len(names) - 3)],
+                            names))
+    assert len(acrun.wake_seeds(tmp_path, "header.spice", "cells.spice")) == len(names)

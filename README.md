@@ -71,11 +71,12 @@ The project's own rows, from the design reviews and the block budgets:
 
 The chain after the detector output has a small-signal gain of 624, 558 and 644 to the c2c
 comparators' inputs at tt, slow and fast, with a -3 dB bandwidth of 1.92, 1.69 and 2.23 GHz
-(ac), since the c2c's HBT preamplifier gives 3 to 4.2 where the first release's hv pair gave
+(ac bench, extracted core, same run), since the c2c's HBT preamplifier gives 3 to 4.2 where the first release's hv pair gave
 about 1. The linear path up to stage 1 has a 25 to 75% time of 47.8, 56.0 and 40.5 ps at o1.
-With the threshold 1.5 mV high at slow the rising data edges still lag the falling ones, and
-jitter_residual misses there by 6% (doc/failures.rst has seven attempts and the split of the
-skew).
+With the threshold 1.5 mV high at slow the rising data edges still lag the falling ones by 95 ps,
+57 ps of it already at o1, and stage 3 reaches only 160 mV of its 300 mV on a lone one (the
+linkres waveform of the same revision), so jitter_residual misses there by 6% (doc/failures.rst
+has seven attempts and the split of the skew).
 
 The model (doc/model.rst) takes its parameters from its own block runs at each corner and
 matches the transistors' detector-plus-limiter conversion gain at 20 mV within 0.48 dB. The
